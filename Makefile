@@ -1,0 +1,56 @@
+# hcg15t: build the library with `make`, test and sign it off with `make check`
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# cells of the library, as FAMILY_DRIVE
+CELLS := inv_1 tap_1
+
+BUILD := build
+VIEWS := mag/%.mag cdl/%.cdl lef/%.lef gds/%.gds
+CELL_NAMES := $(addprefix hcg_,$(CELLS))
+
+.PHONY: all cells views check test signoff clean
+.DELETE_ON_ERROR:
+
+all: cells $(BUILD)/lef/hcg15t_site.lef
+
+cells: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
+
+GENERATOR := generator/hcg.tcl generator/template.tcl generator/build_cell.tcl
+
+# one Magic process for each cell, in its own run folder
+$(BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
+	@mkdir -p $(BUILD)/run/hcg_$*
+	cd $(BUILD)/run/hcg_$* && \
+	  HCG_FAMILY=$(firstword $(subst _, ,$*)) HCG_DRIVE=$(lastword $(subst _, ,$*)) \
+	  HCG_BUILD=$(CURDIR)/$(BUILD) $(MAGIC) $(CURDIR)/generator/build_cell.tcl > magic.log 2>&1 || \
+	  { tail -20 magic.log; exit 1; }
+	@grep -q "^hcg: built hcg_$*" $(BUILD)/run/hcg_$*/magic.log
+
+$(BUILD)/lef/hcg15t_site.lef: $(GENERATOR)
+	@mkdir -p $(BUILD)/lef
+	tclsh generator/write_site.tcl $@
+
+# copies the rebuilt views over the committed ones, after a change to the generator
+views: all
+	@for c in $(CELL_NAMES); do \
+	  cp $(BUILD)/mag/$$c.mag views/mag/; \
+	  cp $(BUILD)/cdl/$$c.cdl views/cdl/; \
+	  cp $(BUILD)/lef/$$c.lef views/lef/; \
+	done
+	cp $(BUILD)/lef/hcg15t_site.lef views/lef/
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/hcg.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

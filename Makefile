@@ -13,7 +13,7 @@ BUILD := build
 VIEWS := mag/%.mag cdl/%.cdl lef/%.lef gds/%.gds
 CELL_NAMES := $(addprefix hcg_,$(CELLS))
 
-.PHONY: all cells views check test signoff clean
+.PHONY: all cells views check test marker signoff picture clean
 .DELETE_ON_ERROR:
 
 all: cells $(BUILD)/lef/hcg15t_site.lef
@@ -44,13 +44,26 @@ views: all
 	done
 	cp $(BUILD)/lef/hcg15t_site.lef views/lef/
 
+# each step of `make check` prints its wall time
+TIMED = @begin=$$(date +%s); $(1) || exit 1; echo "=== $(2): $$(( $$(date +%s) - begin )) s"
+
 test:
-	$(PYTHON) -m pytest -q tests
+	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
+
+marker: all
+	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds,marker)
 
 signoff: all
-	signoff run signoff/hcg.toml
+	$(call TIMED,signoff run signoff/hcg.toml,signoff)
 
-check: test signoff
+check: test marker signoff
+
+# hcg_inv_1 beside a tap, for doc/template.rst
+picture: $(BUILD)/doc/hcg_inv_1_tap.png
+
+$(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells
+	@mkdir -p $(BUILD)/doc
+	$(PYTHON) doc/picture.py $(BUILD) $@
 
 clean:
 	rm -rf $(BUILD)

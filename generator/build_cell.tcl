@@ -10,7 +10,6 @@ if {[info exists ::env(HCG_TOPOLOGY)]} {
 }
 if {[catch {hcg::generate $::env(HCG_FAMILY) $::env(HCG_DRIVE) {*}$options} message]} {
     puts stderr "hcg: $message"
-    quit -noprompt
     exit 1
 }
 puts "hcg: built $message"

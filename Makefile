@@ -1,7 +1,9 @@
 # hcg15t: build the library with `make`, test and sign it off with `make check`
 
-PDK_ROOT ?= /opt/pdk
-PDK ?= sky130A
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+PDK := sky130A
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -9,11 +11,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # cells of the library, as FAMILY_DRIVE
 CELLS := inv_1 tap_1
 
+# drives drawn by the same procedure and checked as drawings only, until the
+# characteriser covers them
+DRIVES := inv_4
+
 BUILD := build
 VIEWS := mag/%.mag cdl/%.cdl lef/%.lef gds/%.gds
 CELL_NAMES := $(addprefix hcg_,$(CELLS))
 
-.PHONY: all cells views check test marker signoff picture clean
+.PHONY: all cells views check test marker signoff drives drives-built picture clean
 .DELETE_ON_ERROR:
 
 all: cells $(BUILD)/lef/hcg15t_site.lef
@@ -50,13 +56,20 @@ TIMED = @begin=$$(date +%s); $(1) || exit 1; echo "=== $(2): $$(( $$(date +%s) -
 test:
 	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
 
-marker: all
+marker: all drives-built
 	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds,marker)
+
+drives-built: $(foreach c,$(DRIVES),$(BUILD)/mag/hcg_$(c).mag)
 
 signoff: all
 	$(call TIMED,signoff run signoff/hcg.toml,signoff)
 
-check: test marker signoff
+DRAWN_CHECKS := drc,abutment,lvs,pex,lef,original
+
+drives: all drives-built
+	$(call TIMED,for c in $(DRIVES); do signoff run signoff/generate.toml --only $(DRAWN_CHECKS) -D cell=hcg_$$c || exit 1; done,drives)
+
+check: test marker signoff drives
 
 # hcg_inv_1 beside a tap, for doc/template.rst
 picture: $(BUILD)/doc/hcg_inv_1_tap.png

@@ -28,7 +28,7 @@ def main(build, out):
     view = lay.LayoutView()
     index = view.show_layout(layout, False)
     view.active_cellview_index = index
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp"))
     view.max_hier()
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in HIDDEN:

@@ -16,8 +16,12 @@ CELLS := inv_1 tap_1
 DRIVES := inv_4
 
 BUILD := build
-VIEWS := mag/%.mag cdl/%.cdl lef/%.lef gds/%.gds
+DRIVE_BUILD := $(BUILD)/drives
 CELL_NAMES := $(addprefix hcg_,$(CELLS))
+
+# the drives are built in a folder of their own, beside a tap, so that the
+# library's views stay exactly the listed cells
+DRIVE_NAMES := $(addprefix hcg_,$(DRIVES) tap_1)
 
 .PHONY: all cells views check test marker signoff drives drives-built picture clean
 .DELETE_ON_ERROR:
@@ -26,16 +30,25 @@ all: cells $(BUILD)/lef/hcg15t_site.lef
 
 cells: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 
+drives-built: $(foreach c,$(DRIVE_NAMES),$(DRIVE_BUILD)/mag/$(c).mag)
+
 GENERATOR := generator/hcg.tcl generator/template.tcl generator/build_cell.tcl
 
-# one Magic process for each cell, in its own run folder
-$(BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
-	@mkdir -p $(BUILD)/run/hcg_$*
-	cd $(BUILD)/run/hcg_$* && \
-	  HCG_FAMILY=$(firstword $(subst _, ,$*)) HCG_DRIVE=$(lastword $(subst _, ,$*)) \
-	  HCG_BUILD=$(CURDIR)/$(BUILD) $(MAGIC) $(CURDIR)/generator/build_cell.tcl > magic.log 2>&1 || \
+# one Magic process for each cell, in its own run folder: $(call generate,CELL,BUILD)
+define generate
+	@mkdir -p $(2)/run/hcg_$(1)
+	cd $(2)/run/hcg_$(1) && \
+	  HCG_FAMILY=$(firstword $(subst _, ,$(1))) HCG_DRIVE=$(lastword $(subst _, ,$(1))) \
+	  HCG_BUILD=$(CURDIR)/$(2) $(MAGIC) $(CURDIR)/generator/build_cell.tcl > magic.log 2>&1 || \
 	  { tail -20 magic.log; exit 1; }
-	@grep -q "^hcg: built hcg_$*" $(BUILD)/run/hcg_$*/magic.log
+	@grep -q "^hcg: built hcg_$(1)" $(2)/run/hcg_$(1)/magic.log
+endef
+
+$(BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
+	$(call generate,$*,$(BUILD))
+
+$(DRIVE_BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
+	$(call generate,$*,$(DRIVE_BUILD))
 
 $(BUILD)/lef/hcg15t_site.lef: $(GENERATOR)
 	@mkdir -p $(BUILD)/lef
@@ -57,9 +70,7 @@ test:
 	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
 
 marker: all drives-built
-	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds,marker)
-
-drives-built: $(foreach c,$(DRIVES),$(BUILD)/mag/hcg_$(c).mag)
+	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds $(DRIVE_BUILD)/gds/*.gds,marker)
 
 signoff: all
 	$(call TIMED,signoff run signoff/hcg.toml,signoff)

@@ -121,7 +121,7 @@ proc hcg::size_devices {topo drive cell} {
         if {[dict get $device group] in $groups} {
             set width [expr {$width * $drive}]
         }
-        set width [expr {round($width * 200.0) / 200.0}]
+        set width [template::snap $width]
         if {$width < $hcg::template::min_width - 1e-9} {
             fail $cell [dict get $device row] \
                 "device [dict get $device name] is [format %.3f $width] um wide, below the template's least width $hcg::template::min_width um (no nfet_01v8 model bin below it)"
@@ -191,7 +191,7 @@ proc hcg::fold {device cell {fingers 0}} {
     if {$fingers == 0} {
         set fingers [expr {int(ceil($width / $limit - 1e-9))}]
     }
-    set finger [expr {round($width / $fingers * 200.0) / 200.0}]
+    set finger [template::snap [expr {$width / $fingers}]]
     if {$finger < $hcg::template::min_width - 1e-9} {
         fail $cell [dict get $device row] \
             "device [dict get $device name] folds into $fingers fingers of [format %.3f $finger] um, below the least width; this drive does not fit the template"
@@ -257,7 +257,8 @@ proc hcg::cut_stack {y1 y2 low high} {
     set room [expr {$y2 - $y1 - $low - $high}]
     set count [expr {max(1, int(floor(($room + $hcg::template::cut_space) / $pitch + 1e-9)))}]
     set span [expr {$count * $cut + ($count - 1) * $hcg::template::cut_space}]
-    set start [expr {floor(($y1 + $low + $y2 - $high - $span) / 2.0 * 200.0 + 1e-6) / 200.0 + $cut / 2.0}]
+    set grid $hcg::template::grid
+    set start [expr {floor(($y1 + $low + $y2 - $high - $span) / 2.0 / $grid + 1e-6) * $grid + $cut / 2.0}]
     set centres {}
     for {set i 0} {$i < $count} {incr i} {
         lappend centres [expr {$start + $i * $pitch}]
@@ -293,22 +294,22 @@ proc hcg::paint_wells {width} {
     set over $hcg::template::nwell_over
     set edge $hcg::template::nwell_edge
     paint_box nwell [expr {-$over}] $edge [expr {$width + $over}] [expr {$hcg::template::height + $over}]
-    paint_box pwell 0 0 $width [expr {$edge - 0.34}]
+    paint_box pwell 0 0 $width $hcg::template::pwell_top
 }
 
 proc hcg::label_supplies {width ports} {
     set h $hcg::template::height
     set rail [expr {$hcg::template::rail_width / 2.0}]
-    set index [llength $ports]
     foreach {name y class use} [list VGND 0.0 bidirectional ground VPWR $h bidirectional power] {
         label_pin $name metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}] \
             [expr {[lsearch $ports $name] + 1}] $class $use
     }
     if {"VPB" in $ports} {
         set x [template::site_x 0]
-        label_pin VPB nwell [expr {$x - 0.085}] [expr {$h - 0.085}] [expr {$x + 0.085}] [expr {$h + 0.085}] \
+        set half [expr {$hcg::template::cut / 2.0}]
+        label_pin VPB nwell [expr {$x - $half}] [expr {$h - $half}] [expr {$x + $half}] [expr {$h + $half}] \
             [expr {[lsearch $ports VPB] + 1}] bidirectional power
-        label_pin VNB pwell [expr {$x - 0.085}] 0.0 [expr {$x + 0.085}] 0.085 \
+        label_pin VNB pwell [expr {$x - $half}] 0.0 [expr {$x + $half}] $half \
             [expr {[lsearch $ports VNB] + 1}] bidirectional ground
     }
 }
@@ -320,6 +321,9 @@ proc hcg::set_outline {cell width kind} {
     property LEFsite $hcg::template::site_name
     property LEFsymmetry "X Y"
     set edge [template::u $hcg::template::nwell_edge]
+
+    # Mask hints are read as separate values in the current units (internal,
+    # after snap internal); Magic drops them when given as one string.
     if {$kind eq "tap"} {
         property LEFclass "CORE WELLTAP"
         property MASKHINTS_STDCELL 0 0 $w $h
@@ -386,6 +390,7 @@ proc hcg::paint_stage {stage columns} {
     set over_x [expr {$hcg::template::diff_over_cut + $half_cut}]
     set endcap $hcg::template::poly_endcap
     set li_over $hcg::template::li_over_cut
+    set half_li [expr {$hcg::template::li_width / 2.0}]
     set h $hcg::template::height
 
     set nw [dict get $stage nfold finger]
@@ -445,15 +450,15 @@ proc hcg::paint_stage {stage columns} {
     # drains joined across the gap
     set jy $hcg::template::join_y
     if {[llength $drains] > 1} {
-        paint_box locali [expr {[lindex $drains 0] - $half_cut}] [expr {$jy - 0.085}] \
-            [expr {[lindex $drains end] + $half_cut}] [expr {$jy + 0.085}]
+        paint_box locali [expr {[lindex $drains 0] - $half_cut}] [expr {$jy - $half_li}] \
+            [expr {[lindex $drains end] + $half_cut}] [expr {$jy + $half_li}]
     }
 
     # input pin over the gate contact, on the first site track
     set track [template::site_x 0]
     set pin_y1 $hcg::template::pin_bottom
     set pin_y2 $hcg::template::pin_top
-    set input [list [expr {min($track, $pcx) - 0.085}] $pin_y1 [expr {max($track, $pcx) + 0.085}] $pin_y2]
+    set input [list [expr {min($track, $pcx) - $half_li}] $pin_y1 [expr {max($track, $pcx) + $half_li}] $pin_y2]
     paint_box locali {*}$input
 
     # output pin on the site track beside the first drain
@@ -463,10 +468,10 @@ proc hcg::paint_stage {stage columns} {
     if {$track < $drain - 1e-9} {
         set track [template::site_x [expr {$k + 1}]]
     }
-    if {$track + 0.085 > [lindex $contacts end] + 0.125} {
+    if {$track + $half_li > $x2} {
         set track [template::site_x [expr {$k - 1}]]
     }
-    set output [list [expr {min($track, $drain) - 0.085}] $pin_y1 [expr {max($track, $drain) + 0.085}] $pin_y2]
+    set output [list [expr {min($track, $drain) - $half_li}] $pin_y1 [expr {max($track, $drain) + $half_li}] $pin_y2]
     paint_box locali {*}$output
 
     return [dict create [dict get $stage gate] $input [dict get $stage drain] $output]

@@ -13,9 +13,10 @@ namespace eval hcg::template {
     variable rail_width   0.48
     variable li_rail      0.17
 
-    # wells and implants
+    # wells and implants; the p-well only carries the VNB label
     variable nwell_edge   2.38
     variable nwell_over   0.19
+    variable pwell_top    2.04
 
     # device columns: gates on site centres, diffusion contacts between them
     variable first_contact 0.26
@@ -60,9 +61,20 @@ namespace eval hcg::template {
     variable tap_nsdm_bottom  2.76
 }
 
-# um to Magic internal units (0.005 um with magscale 1 2)
+# Magic internal units (0.005 um with magscale 1 2) are the manufacturing grid
+namespace eval hcg::template {
+    variable grid 0.005
+}
+
 proc hcg::template::u {um} {
-    return [expr {int(round($um * 200.0))}]
+    variable grid
+    return [expr {int(round($um / $grid))}]
+}
+
+# um, rounded to the grid
+proc hcg::template::snap {um} {
+    variable grid
+    return [expr {round($um / $grid) * $grid}]
 }
 
 # y of met1 track k

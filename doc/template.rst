@@ -61,7 +61,7 @@ All values are in um. The origin is the lower left corner of the cell.
      - 0.42 for nfet and pfet
      - no nfet_01v8 model bin below 0.42 (finding R0)
    * - Contacts in a finger
-     - 0.17 cuts at a 0.34 pitch, 0.10 from the rail end of the diffusion and 0.06 from the gap end
+     - 0.17 cuts at a 0.34 pitch, centred in the finger, at least 0.10 from its rail end and 0.06 from its gap end
      - a drain strap that ends 0.08 past its last cut stays 0.17 clear of the li1 rail
    * - Gate contact
      - polycont at x = 0.32, y = 2.21, on a poly bar as tall as its pad (0.33)

@@ -318,6 +318,7 @@ proc hcg::set_outline {cell width kind} {
     set w [template::u $width]
     set h [template::u $hcg::template::height]
     property FIXED_BBOX "0 0 $w $h"
+    property generator "generator/hcg.tcl"
     property LEFsite $hcg::template::site_name
     property LEFsymmetry "X Y"
     set edge [template::u $hcg::template::nwell_edge]
@@ -551,8 +552,19 @@ proc hcg::generate {family drive args} {
     save $cell
     cd $here
     gds write [file join $build gds $cell.gds]
-    lef write [file join $build lef $cell.lef]
+    set lef [file join $build lef $cell.lef]
+    lef write $lef
+    mark_generated $lef "# $cell, written by Magic's lef write from generator/hcg.tcl"
     return $cell
+}
+
+proc hcg::mark_generated {path line} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle "$line\n$text"
+    close $handle
 }
 
 # Site LEF, from the template

@@ -113,6 +113,7 @@ flabel pwell 29 0 63 17 0 FreeSans 160 0 0 0 VNB
 port 3 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 276 1020
+string generator generator/hcg.tcl
 string LEFclass CORE
 string LEFsite hcg15t
 string LEFsymmetry X Y

@@ -85,6 +85,7 @@ flabel metal1 0 972 92 1068 0 FreeSans 160 0 0 0 VPWR
 port 2 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 92 1020
+string generator generator/hcg.tcl
 string LEFclass CORE WELLTAP
 string LEFsite hcg15t
 string LEFsymmetry X Y

@@ -27,17 +27,17 @@ The times below come from one run of ``bash .ci/run`` on a clean clone of main w
      - 67 MiB
      - one Magic process for each cell; the CPU figure includes hcg_inv_4 and its tap
    * - pytest
-     - 15 s
+     - 17 s
      - 17.6 s
      - 98 MiB
-     - about 30 Magic runs of the generator, one at a time
+     - 40 cases, about 30 of them Magic runs of the generator, one at a time
    * - marker
      - 0 s
      -
      -
      - ``checks/standardc.py`` on every built GDS
    * - ``signoff run signoff/hcg.toml``
-     - 8 s
+     - 7 s
      - 16.7 s (7.0 s wall)
      - 399 MiB
      - the drawn checks of two cells; logic, Liberty, arcs, spec and routed stop at once, because their inputs do not exist yet
@@ -47,7 +47,7 @@ The times below come from one run of ``bash .ci/run`` on a clean clone of main w
      -
      - ``signoff run signoff/generate.toml`` with the drawn checks only
    * - total
-     - 41 s
+     - 42 s
      -
      -
      -

@@ -147,7 +147,8 @@ proc hcg::ports {topo} {
     return [lsort $names]
 }
 
-proc hcg::write_cdl {topo devices cell path} {
+# widths: the drawn width of each device by name, the sum of its fingers
+proc hcg::write_cdl {topo devices widths cell path} {
     variable models
     set ports [ports $topo]
     set info {}
@@ -172,8 +173,7 @@ proc hcg::write_cdl {topo devices cell path} {
         puts $handle "* the n-well is tied to VPWR and the substrate to VGND inside the cell"
     }
     foreach device $devices {
-        set fold [fold $device $cell]
-        set total [expr {[dict get $fold fingers] * [dict get $fold finger]}]
+        set total [dict get $widths [dict get $device name]]
         puts $handle [format "M%s %s %s %s %s %s W=%.3f L=%.2f" \
             [dict get $device name] [dict get $device drain] [dict get $device gate] \
             [dict get $device source] [dict get $device body] \
@@ -232,8 +232,12 @@ proc hcg::plan_stage {topo devices cell} {
     }
 
     set fingers [expr {max([dict get [fold $n $cell] fingers], [dict get [fold $p $cell] fingers])}]
-    return [dict create n $n p $p fingers $fingers \
-        nfold [fold $n $cell $fingers] pfold [fold $p $cell $fingers] \
+    set nfold [fold $n $cell $fingers]
+    set pfold [fold $p $cell $fingers]
+    set widths [dict create \
+        [dict get $n name] [expr {$fingers * [dict get $nfold finger]}] \
+        [dict get $p name] [expr {$fingers * [dict get $pfold finger]}]]
+    return [dict create n $n p $p fingers $fingers nfold $nfold pfold $pfold widths $widths \
         gate [dict get $n gate] drain [dict get $n drain]]
 }
 
@@ -502,15 +506,17 @@ proc hcg::generate {family drive args} {
     if {$kind eq "tap" && $drive != 1} {
         fail $cell "" "the tap is drawn one site wide, at drive 1 only"
     }
+    set widths {}
     if {$kind eq "logic"} {
         set stage [plan_stage $topo $devices $cell]
+        set widths [dict get $stage widths]
     }
 
     set build [dict get $options -build]
     foreach folder {mag gds lef cdl} {
         file mkdir [file join $build $folder]
     }
-    write_cdl $topo $devices $cell [file join $build cdl $cell.cdl]
+    write_cdl $topo $devices $widths $cell [file join $build cdl $cell.cdl]
 
     # paint
     tech unlock *

@@ -27,10 +27,10 @@ The times below come from one run of ``bash .ci/run`` on a clean clone of main w
      - 67 MiB
      - one Magic process for each cell; the CPU figure includes hcg_inv_4 and its tap
    * - pytest
-     - 17 s
+     - 16 s
      - 17.6 s
      - 98 MiB
-     - 40 cases, about 30 of them Magic runs of the generator, one at a time
+     - 42 cases, about 30 of them Magic runs of the generator, one at a time
    * - marker
      - 0 s
      -
@@ -42,12 +42,12 @@ The times below come from one run of ``bash .ci/run`` on a clean clone of main w
      - 399 MiB
      - the drawn checks of two cells; logic, Liberty, arcs, spec and routed stop at once, because their inputs do not exist yet
    * - drawn checks of hcg_inv_4
-     - 7 s
+     - 8 s
      -
      -
      - ``signoff run signoff/generate.toml`` with the drawn checks only
    * - total
-     - 42 s
+     - 43 s
      -
      -
      -

@@ -32,7 +32,7 @@ cells: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 
 drives-built: $(foreach c,$(DRIVE_NAMES),$(DRIVE_BUILD)/mag/$(c).mag)
 
-GENERATOR := generator/hcg.tcl generator/template.tcl generator/build_cell.tcl
+GENERATOR := $(wildcard generator/*.tcl)
 
 # one Magic process for each cell, in its own run folder: $(call generate,CELL,BUILD)
 define generate

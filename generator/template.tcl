@@ -18,18 +18,16 @@ namespace eval hcg::template {
     variable nwell_over   0.19
     variable pwell_top    2.04
 
-    # device columns: gates on site centres, diffusion contacts between them
-    variable first_contact 0.26
-    variable first_gate    0.69
-    variable gate_pitch    0.46
-    variable gate_length   0.15
-    variable poly_endcap   0.13
+    # device columns: gates on site centres, diffusion contacts on site edges,
+    # the first contact column one site in from the cell edge
+    variable gate_length  0.15
+    variable poly_endcap  0.13
 
-    # diffusion extents, so that the widest fingers fill the row halves
+    # diffusion extents: a device sits against its rail or against the gap
     variable ndiff_bottom  0.235
     variable pdiff_top     4.865
     variable max_nfet      1.60
-    variable max_pfet      1.90
+    variable max_pfet      1.70
     variable min_width     0.42
 
     # contacts
@@ -38,19 +36,31 @@ namespace eval hcg::template {
     variable diff_over_cut 0.04
     variable diff_end_over_cut 0.06
     variable tap_end_over_cut 0.12
-    # keeps the li1 end over a drain contact clear of the li1 rail
-    variable rail_end_over_cut 0.10
     variable li_over_cut   0.08
     variable li_width      0.17
+    variable li_space      0.17
 
-    # the gap between the rows of devices: poly contacts and li1 joins
-    variable gate_contact_x 0.32
-    variable gate_contact_y 2.21
-    variable join_y         2.55
-    variable pin_bottom     2.025
-    variable pin_top        2.775
+    # spacings that the placer and router keep
+    variable diff_space    0.27
+    variable poly_space    0.21
+    variable poly_to_diff  0.075
+    variable pc_to_ndiff   0.19
+    variable pc_to_pdiff   0.235
+
+    # gate contacts: polycont on a poly pad, li1 pad stretched sideways
     variable poly_pad_long  0.33
     variable poly_pad_short 0.27
+    variable li_pad_long    0.33
+
+    # met1 inside a cell: thin wires on tracks, wider landings on mcons
+    variable met1_wire     0.14
+    variable met1_pad_x    0.29
+    variable met1_pad_y    0.23
+    variable pin_tracks    {6 7}
+
+    # least distance, edge to edge in the plane, between the drain
+    # diffusions of a sensitive node pair
+    variable node_separation 1.38
 }
 
 # the tap: implants kept 0.38 um from the same implant in the next cell
@@ -90,14 +100,15 @@ proc hcg::template::site_x {k} {
     return [expr {$site_width * ($k + 0.5)}]
 }
 
-proc hcg::template::ndiff_top {} {
-    variable ndiff_bottom
-    variable max_nfet
-    return [expr {$ndiff_bottom + $max_nfet}]
-}
-
-proc hcg::template::pdiff_bottom {} {
-    variable pdiff_top
-    variable max_pfet
-    return [expr {$pdiff_top - $max_pfet}]
+# met1 tracks that a cell may use for its own wiring
+proc hcg::template::cell_tracks {} {
+    variable tracks
+    variable pin_tracks
+    set free {}
+    for {set k 1} {$k < $tracks - 1} {incr k} {
+        if {$k ni $pin_tracks} {
+            lappend free $k
+        }
+    }
+    return $free
 }

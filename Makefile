@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # cells of the library, as FAMILY_DRIVE
-CELLS := inv_1 tap_1
+CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4
 
 # drives drawn by the same procedure and checked as drawings only, until the
 # characteriser covers them

@@ -440,7 +440,7 @@ proc hcg::place::place {topo devices cell} {
             set first 0
             # gates of the segment end at g - 1; the next segment starts past a free site
         }
-        dict set rows $type [dict create diffusion $diffusion gates $gates]
+        dict set rows $type [dict create diffusion $diffusion gates $gates row $row]
     }
     set sites [expr {$last / 2 + 1}]
 
@@ -462,7 +462,6 @@ proc hcg::place::paint_rows {placement byname topo} {
     set half_gate [expr {[u $hcg::template::gate_length] / 2}]
     set half_cut [expr {[u $hcg::template::cut] / 2}]
     set over [expr {$half_cut + [u $hcg::template::diff_over_cut]}]
-    set poly_clear [u $hcg::template::poly_to_diff]
     set end_margin [u $hcg::template::diff_end_over_cut]
     set li_over [u $hcg::template::li_over_cut]
     set height [u $hcg::template::height]
@@ -484,25 +483,23 @@ proc hcg::place::paint_rows {placement byname topo} {
             dict set bygate [dict get $gate g] $gate
         }
 
-        # fingers: the diffusion on each side reaches the contact column,
-        # or stops short where the neighbour is narrower
+        # fingers: the diffusion on each side reaches past the contact
+        # column. Neighbours that share a column must span the same height,
+        # because a step cannot keep both 0.25 um of diffusion past the wider
+        # gate (poly.7) and 0.075 um from the narrower one (poly.4) within
+        # the 0.31 um between gates.
         foreach gate $gates {
             set g [dict get $gate g]
             lassign [dict get $gate range] y1 y2
             set x [column_x $g]
-            set sides {}
-            foreach side {-1 1} {
-                set neighbour [expr {$g + 2 * $side}]
-                set edge [expr {[column_x [expr {$g + $side}]] + $side * $over}]
-                if {[dict exists $bygate $neighbour]} {
-                    lassign [dict get $bygate $neighbour range] n1 n2
-                    if {$n1 > $y1 || $n2 < $y2} {
-                        # keep poly.4 from the narrower neighbour's gate
-                        set edge [expr {[column_x $neighbour] - $side * ($half_gate + $poly_clear)}]
-                    }
-                }
-                lappend sides $edge
+            set neighbour [expr {$g + 2}]
+            if {[dict exists $bygate $neighbour] && [dict get $bygate $neighbour range] ne [dict get $gate range]} {
+                set left [dict get $gate device]
+                set right [dict get $bygate $neighbour device]
+                hcg::fail $cell [dict get $placement rows $type row] \
+                    "devices $left and $right share a diffusion column but are drawn at different heights ([format %.3f [expr {($y2 - $y1) * $hcg::template::grid}]] um and [format %.3f [dict get $bygate $neighbour width]] um, or aligned apart); cut the diffusion between them"
             }
+            set sides [list [expr {[column_x [expr {$g - 1}]] - $over}] [expr {[column_x [expr {$g + 1}]] + $over}]]
             set rect [list [lindex $sides 0] $y1 [lindex $sides 1] $y2]
             lappend shapes [list $layer "" {*}$rect]
             lappend diffusion_rects [list $type {*}$rect]

@@ -7,7 +7,7 @@
 
 namespace eval hcg::route {
     variable step_li 68
-    variable step_jog 80
+    variable step_jog 150
     variable step_met1 46
     variable via_cost 60
     variable history_step 100

@@ -154,6 +154,16 @@ proc hcg::check_topology {topo cell} {
         }
     }
 
+    # SPICE reads names in any case, so A and a would be one net in the CDL
+    set folded [dict create]
+    foreach net [concat [lsort -unique $nets] [lmap pin [dict get $topo pins] {lindex $pin 0}]] {
+        set key [string tolower $net]
+        if {[dict exists $folded $key] && [dict get $folded $key] ne $net} {
+            fail $cell "" "nets [dict get $folded $key] and $net differ only in case, which SPICE reads as one net"
+        }
+        dict set folded $key $net
+    }
+
     dict for {type order} [dict get $topo orders] {
         set seen {}
         foreach item [dict get $order items] {

@@ -13,7 +13,7 @@ CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4
 
 # drives drawn by the same procedure and checked as drawings only, until the
 # characteriser covers them
-DRIVES := inv_4
+DRIVES := inv_4 buf_2 maj3_8
 
 BUILD := build
 DRIVE_BUILD := $(BUILD)/drives

@@ -73,7 +73,9 @@ proc hcg::place::segments {topo devices type} {
         }
     }
 
-    # each segment: {skip NAMES}, skip being the empty sites before it
+    # each segment: {skip NAMES}, skip being the cuts before it; a cut
+    # leaves one site with no diffusion, since two diffusion ends on
+    # neighbouring site edges would stand 0.21 um apart (diff spacing 0.27)
     set segments {}
     set current {}
     set skip 0
@@ -406,6 +408,30 @@ proc hcg::place::place {topo devices cell} {
         }
     }
 
+    # the diffusion is cut between units drawn at different heights, since
+    # they cannot share a column (see paint_rows)
+    foreach type {nfet pfet} {
+        set parts {}
+        foreach part [dict get $layout $type segments] {
+            lassign $part skip segment_units
+            set current [list [lindex $segment_units 0]]
+            foreach unit [lrange $segment_units 1 end] {
+                set left [lindex $current end end]
+                set right [lindex $unit 0]
+                if {[finger_range $type [dict get $finger_widths $left] [alignment $topo $left $type]] ne
+                    [finger_range $type [dict get $finger_widths $right] [alignment $topo $right $type]]} {
+                    lappend parts [list $skip $current]
+                    set skip 1
+                    set current [list $unit]
+                } else {
+                    lappend current $unit
+                }
+            }
+            lappend parts [list $skip $current]
+        }
+        dict set layout $type segments $parts
+    }
+
     # columns of both rows
     set rows [dict create]
     set last 0
@@ -438,7 +464,6 @@ proc hcg::place::place {topo devices cell} {
             }
             set last [expr {max($last, $g)}]
             set first 0
-            # gates of the segment end at g - 1; the next segment starts past a free site
         }
         dict set rows $type [dict create diffusion $diffusion gates $gates row $row]
     }
@@ -487,7 +512,8 @@ proc hcg::place::paint_rows {placement byname topo} {
         # column. Neighbours that share a column must span the same height,
         # because a step cannot keep both 0.25 um of diffusion past the wider
         # gate (poly.7) and 0.075 um from the narrower one (poly.4) within
-        # the 0.31 um between gates.
+        # the 0.31 um between gates. Only a series stack of unequal devices
+        # gets here; the placer cuts the diffusion between other units.
         foreach gate $gates {
             set g [dict get $gate g]
             lassign [dict get $gate range] y1 y2
@@ -497,7 +523,7 @@ proc hcg::place::paint_rows {placement byname topo} {
                 set left [dict get $gate device]
                 set right [dict get $bygate $neighbour device]
                 hcg::fail $cell [dict get $placement rows $type row] \
-                    "devices $left and $right share a diffusion column but are drawn at different heights ([format %.3f [expr {($y2 - $y1) * $hcg::template::grid}]] um and [format %.3f [dict get $bygate $neighbour width]] um, or aligned apart); cut the diffusion between them"
+                    "devices $left and $right share a diffusion column but are drawn at different heights ([format %.3f [expr {($y2 - $y1) * $hcg::template::grid}]] um and [format %.3f [dict get $bygate $neighbour width]] um, or aligned apart), and a series stack cannot be cut"
             }
             set sides [list [expr {[column_x [expr {$g - 1}]] - $over}] [expr {[column_x [expr {$g + 1}]] + $over}]]
             set rect [list [lindex $sides 0] $y1 [lindex $sides 1] $y2]
@@ -686,10 +712,23 @@ proc hcg::place::gate_candidates {placement group} {
         }
     }
 
+    # a column cut in the gap keeps the nfet's contact in the lower half
+    # and the pfet's in the upper half, so that the two poly ends never pass
+    set lowest 1
+    set highest [expr {$hcg::template::tracks - 2}]
+    if {[dict get $group split]} {
+        lassign $hcg::template::pin_tracks below above
+        if {[dict get [lindex [dict get $group parts] 0] type] eq "nfet"} {
+            set highest $below
+        } else {
+            set lowest [expr {$above + 1}]
+        }
+    }
+
     set found {}
     foreach g $columns {
         set x [column_x $g]
-        for {set k 1} {$k < $hcg::template::tracks - 1} {incr k} {
+        for {set k $lowest} {$k <= $highest} {incr k} {
             set y [level_y $k]
             set pc [list [expr {$x - $half_cut}] [expr {$y - $half_cut}] [expr {$x + $half_cut}] [expr {$y + $half_cut}]]
             set poly [list [list [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]]]

@@ -200,15 +200,20 @@ proc hcg::route::route {placement pins cell} {
     # gate contacts that cannot stand together: poly closer than poly.2
     set clashes [contact_clashes $placement $nets]
 
-    set state [dict create history [dict create] pressure 1 routes [dict create] contacts [dict create]]
+    set state [dict create history [dict create] pressure 1 routes [dict create] contacts [dict create] \
+        occupied [dict create]]
     for {set round 1} {$round <= $rounds} {incr round} {
         foreach net $order {
-            dict unset state routes $net
+            if {[dict exists $state routes $net]} {
+                set state [occupy $state $net [dict get $state routes $net] remove]
+                dict unset state routes $net
+            }
             set routed [route_net $grid $net [dict get $nets $net] $state $clashes]
             if {$routed eq ""} {
                 error "$cell: net $net cannot be routed: no path on the grid"
             }
             dict set state routes $net $routed
+            set state [occupy $state $net $routed add]
             dict for {group choice} [dict get $routed contacts] {
                 dict set state contacts $group [list $net $choice]
             }
@@ -222,7 +227,7 @@ proc hcg::route::route {placement pins cell} {
             dict incr history $item $history_step
         }
         dict set state history $history
-        dict set state pressure [expr {[dict get $state pressure] * 2}]
+        dict set state pressure [expr {min([dict get $state pressure] * 2, 4096)}]
     }
     set stuck [lindex [conflict_nets $state $clashes $order] 0]
     error "$cell: net $stuck cannot be routed: it still overlaps another net after $rounds rounds"
@@ -271,6 +276,57 @@ proc hcg::route::contact_clashes {placement nets} {
     return $clashes
 }
 
+# Occupancy: the nets on each li1 node, met1 node and mcon, kept as the
+# nets are ripped up and routed again. A pin also claims the two places
+# where the block router lands on it (tracks 6 and 7), so that no mcon of
+# the cell stands next to them.
+proc hcg::route::occupy {state net routed how} {
+    set occupied [dict get $state occupied]
+    set places {}
+    foreach node [dict keys [dict get $routed li]] {
+        lappend places L,$node
+    }
+    foreach node [dict keys [dict get $routed met1]] {
+        lappend places M,$node
+    }
+    foreach node [concat [dict keys [dict get $routed vias]] [pin_landings $routed]] {
+        lappend places V,$node
+    }
+    foreach place $places {
+        set nets [expr {[dict exists $occupied $place] ? [dict get $occupied $place] : {}}]
+        if {$how eq "add"} {
+            lappend nets $net
+        } else {
+            set at [lsearch -exact $nets $net]
+            set nets [lreplace $nets $at $at]
+        }
+        dict set occupied $place $nets
+    }
+    dict set state occupied $occupied
+    return $state
+}
+
+proc hcg::route::pin_landings {routed} {
+    if {[dict get $routed pin] eq ""} {
+        return {}
+    }
+    return [lmap k $hcg::template::pin_tracks {format %d,%d [dict get $routed pin] $k}]
+}
+
+proc hcg::route::others_at {state layer net g k} {
+    set key $layer,$g,$k
+    if {![dict exists $state occupied $key]} {
+        return 0
+    }
+    set count 0
+    foreach other [dict get $state occupied $key] {
+        if {$other ne $net} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Cost of claiming a place: its history and the other nets already there
 proc hcg::route::li_cost {state net g k} {
     set cost 0
@@ -278,16 +334,8 @@ proc hcg::route::li_cost {state net g k} {
         incr cost [dict get $state history L,$g,$k]
     }
     set others 0
-    dict for {other routed} [dict get $state routes] {
-        if {$other eq $net} {
-            continue
-        }
-        set nodes [dict get $routed li]
-        foreach dg {-1 0 1} {
-            if {[dict exists $nodes [expr {$g + $dg}],$k]} {
-                incr others
-            }
-        }
+    foreach dg {-1 0 1} {
+        incr others [others_at $state L $net [expr {$g + $dg}] $k]
     }
     return [expr {$cost + $others * 400 * [dict get $state pressure]}]
 }
@@ -298,16 +346,8 @@ proc hcg::route::met1_cost {state net g k} {
         incr cost [dict get $state history M,$g,$k]
     }
     set others 0
-    dict for {other routed} [dict get $state routes] {
-        if {$other eq $net} {
-            continue
-        }
-        set nodes [dict get $routed met1]
-        foreach dg {-1 0 1} {
-            if {[dict exists $nodes [expr {$g + $dg}],$k]} {
-                incr others
-            }
-        }
+    foreach dg {-1 0 1} {
+        incr others [others_at $state M $net [expr {$g + $dg}] $k]
     }
     return [expr {$cost + $others * 400 * [dict get $state pressure]}]
 }
@@ -331,9 +371,11 @@ proc hcg::route::via_cost {state net g k} {
         incr cost [dict get $state history V,$g,$k]
     }
     set others 0
-    dict for {other routed} [dict get $state routes] {
-        if {$other ne $net} {
-            incr others [via_neighbours [dict get $routed vias] $g $k]
+    foreach dg {-1 0 1} {
+        foreach dk {-1 0 1} {
+            if {$dg != 0 || $dk != 0} {
+                incr others [others_at $state V $net [expr {$g + $dg}] [expr {$k + $dk}]]
+            }
         }
     }
     return [expr {$cost + $others * 400 * [dict get $state pressure]}]
@@ -449,6 +491,9 @@ proc hcg::route::route_net {grid net terminals state clashes} {
             if {[dict exists $targets $key]} {
                 foreach target [dict get $targets $key] {
                     lassign $target index choice extra
+                    if {[dict get [lindex $pending $index] kind] eq "pin" && [lands_beside_pin $from $key $choice]} {
+                        continue
+                    }
                     set virtual T,$index,$choice,$key
                     set total [expr {$here_cost + $extra}]
                     if {![dict exists $cost $virtual] || $total < [dict get $cost $virtual]} {
@@ -503,6 +548,23 @@ proc hcg::route::route_net {grid net terminals state clashes} {
         set pending [lreplace $pending $index $index]
     }
     return $routed
+}
+
+# A path that reaches a pin through its own mcon on the track next to the
+# pin's landings, in the pin's column or a neighbouring one, would leave
+# the block router no clean landing
+proc hcg::route::lands_beside_pin {from key column} {
+    lassign $hcg::template::pin_tracks low high
+    set beside [list [expr {$low - 1}] [expr {$high + 1}]]
+    for {set step 0} {$step < 4 && [dict exists $from $key]} {incr step} {
+        set previous [dict get $from $key]
+        lassign [split $key ,] layer g k
+        if {$layer eq "L" && [string index $previous 0] eq "M" && $k in $beside && abs($g - $column) <= 1} {
+            return 1
+        }
+        set key $previous
+    }
+    return 0
 }
 
 # The places where a terminal can be joined: key, choice and extra cost
@@ -563,6 +625,14 @@ proc hcg::route::claim {routed terminal choice} {
     return $routed
 }
 
+proc hcg::route::own_vias {routed} {
+    set vias [dict get $routed vias]
+    foreach node [pin_landings $routed] {
+        dict set vias $node 1
+    }
+    return $vias
+}
+
 # Steps from one grid place, with their costs
 proc hcg::route::neighbours {grid net key routed state} {
     variable step_li
@@ -579,7 +649,7 @@ proc hcg::route::neighbours {grid net key routed state} {
                 lappend list L,$ng,$nk [expr {$step + [li_cost $state $net $ng $nk]}]
             }
         }
-        if {$k in [dict get $grid tracks] && [via_neighbours [dict get $routed vias] $g $k] == 0} {
+        if {$k in [dict get $grid tracks] && [via_neighbours [own_vias $routed] $g $k] == 0} {
             lappend list M,$g,$k [expr {$via_cost + [via_cost $state $net $g $k] + [met1_cost $state $net $g $k]}]
         }
     } else {
@@ -589,7 +659,7 @@ proc hcg::route::neighbours {grid net key routed state} {
                 lappend list M,$ng,$k [expr {$step_met1 + [met1_cost $state $net $ng $k]}]
             }
         }
-        if {[li_allowed $grid $g $k $net] && [via_neighbours [dict get $routed vias] $g $k] == 0} {
+        if {[li_allowed $grid $g $k $net] && [via_neighbours [own_vias $routed] $g $k] == 0} {
             lappend list L,$g,$k [expr {$via_cost + [via_cost $state $net $g $k] + [li_cost $state $net $g $k]}]
         }
     }
@@ -637,7 +707,10 @@ proc hcg::route::conflicts {state clashes} {
             dict lappend met1 $node $net
         }
         foreach node [dict keys [dict get $routed vias]] {
-            lappend vias [list $node $net]
+            lappend vias [list $node $net via]
+        }
+        foreach node [pin_landings $routed] {
+            lappend vias [list $node $net landing]
         }
     }
     foreach {layer table} [list L $li M $met1] {
@@ -655,12 +728,16 @@ proc hcg::route::conflicts {state clashes} {
             }
         }
     }
+    # the block router lands on one of a pin's two places, never on both
     foreach one $vias {
-        lassign $one node net
+        lassign $one node net kind
         lassign [split $node ,] g k
         foreach two $vias {
-            lassign $two other_node other_net
+            lassign $two other_node other_net other_kind
             lassign [split $other_node ,] og ok
+            if {$kind eq "landing" && $other_kind eq "landing"} {
+                continue
+            }
             if {$other_node ne $node && abs($og - $g) <= 1 && abs($ok - $k) <= 1} {
                 lappend found V,$node
             }
@@ -689,7 +766,7 @@ proc hcg::route::conflict_nets {state clashes order} {
             lassign [split $place ,] layer a b
             if {($layer eq "L" && [dict exists $routed li $a,$b]) ||
                 ($layer eq "M" && [dict exists $routed met1 $a,$b]) ||
-                ($layer eq "V" && [dict exists $routed vias $a,$b]) ||
+                ($layer eq "V" && [dict exists [own_vias $routed] $a,$b]) ||
                 ($layer eq "C" && [dict exists $routed contacts $a] && [dict get $routed contacts $a] == $b)} {
                 lappend nets $net
                 break

@@ -1,0 +1,62 @@
+# DICE latch, transparent while GATE is high: a trial of the placer and
+# router on the first-release latch, not yet a library cell. Widths are
+# placeholders until the latch is sized.
+cell     dlxtp
+function "D"
+pin      D input
+pin      GATE input
+pin      Q output
+drive    out
+#        name  type  drain gate source body  W(um) group
+# DICE core: each node pulled up by the node before it, down by the node after it
+device   MP0   pfet  n0    n3   VPWR   VPB   0.42  core
+device   MN0   nfet  n0    n1   VGND   VNB   0.42  core
+device   MP1   pfet  n1    n0   VPWR   VPB   0.42  core
+device   MN1   nfet  n1    n2   VGND   VNB   0.42  core
+device   MP2   pfet  n2    n1   VPWR   VPB   0.42  core
+device   MN2   nfet  n2    n3   VGND   VNB   0.42  core
+device   MP3   pfet  n3    n2   VPWR   VPB   0.42  core
+device   MN3   nfet  n3    n0   VGND   VNB   0.42  core
+# write transmission gates: D into n0 and n2, its inverse into n1 and n3
+device   MNW0  nfet  n0    GATE D      VNB   0.42  write
+device   MPW0  pfet  n0    g0   D      VPB   0.42  write
+device   MNW1  nfet  n1    GATE db     VNB   0.42  write
+device   MPW1  pfet  n1    g1   db     VPB   0.42  write
+device   MNW2  nfet  n2    GATE D      VNB   0.42  write
+device   MPW2  pfet  n2    g2   D      VPB   0.42  write
+device   MNW3  nfet  n3    GATE db     VNB   0.42  write
+device   MPW3  pfet  n3    g3   db     VPB   0.42  write
+# one GATE inverter for each write gate
+device   MNG0  nfet  g0    GATE VGND   VNB   0.42  control
+device   MPG0  pfet  g0    GATE VPWR   VPB   0.42  control
+device   MNG1  nfet  g1    GATE VGND   VNB   0.42  control
+device   MPG1  pfet  g1    GATE VPWR   VPB   0.42  control
+device   MNG2  nfet  g2    GATE VGND   VNB   0.42  control
+device   MPG2  pfet  g2    GATE VPWR   VPB   0.42  control
+device   MNG3  nfet  g3    GATE VGND   VNB   0.42  control
+device   MPG3  pfet  g3    GATE VPWR   VPB   0.42  control
+# D inverter
+device   MND   nfet  db    D    VGND   VNB   0.42  control
+device   MPD   pfet  db    D    VPWR   VPB   0.42  control
+# inverting guard gate on n0 and n2, then the output inverter, so Q = D
+device   MNQ2  nfet  qb    n2   s1     VNB   0.42  guard
+device   MNQ0  nfet  s1    n0   VGND   VNB   0.42  guard
+device   MPQ2  pfet  qb    n2   t1     VPB   0.42  guard
+device   MPQ0  pfet  t1    n0   VPWR   VPB   0.42  guard
+device   MNO   nfet  Q     qb   VGND   VNB   0.65  out
+device   MPO   pfet  Q     qb   VPWR   VPB   1.00  out
+# four runs, one a node, with n0 and n2 (and n1 and n3) four runs apart
+order    nfet  MNG0 MN0 MNW0 | MND MNW1 MN1 MNG1 | MNW2 MN2 MNG2 | MNW3 MN3 MNG3 | MNQ2 MNQ0 MNO
+order    pfet  MPG0 MP0 MPW0 | MPD MPW1 MP1 MPG1 | MPW2 MP2 MPG2 | MPW3 MP3 MPG3 | MPQ2 MPQ0 MPO
+align    rail  nfet pfet
+# sensitive drain pairs: same-polarity nodes, and each node's nfet drain
+# with its neighbour's pfet drain
+pair     n0:nfet n2:nfet
+pair     n0:pfet n2:pfet
+pair     n1:nfet n3:nfet
+pair     n1:pfet n3:pfet
+pair     n0:nfet n3:pfet
+pair     n2:nfet n1:pfet
+pair     n1:nfet n0:pfet
+pair     n3:nfet n2:pfet
+label    n0 n1 n2 n3

@@ -582,6 +582,18 @@ proc hcg::place::paint_rows {placement byname topo} {
             }
             set bottom [expr {[lindex $cuts 0] - $half_cut - $li_over}]
             set top [expr {[lindex $cuts end] + $half_cut + $li_over}]
+            # an end that reaches into a routing node covers the whole
+            # node, so that li1 can join it from the side
+            set half_node [expr {[u $hcg::template::li_width] / 2}]
+            for {set k 1} {$k < $hcg::template::tracks - 1} {incr k} {
+                set y [level_y $k]
+                if {$top > $y - $half_node && $top < $y + $half_node} {
+                    set top [expr {$y + $half_node}]
+                }
+                if {$bottom > $y - $half_node && $bottom < $y + $half_node} {
+                    set bottom [expr {$y - $half_node}]
+                }
+            }
             if {$net eq $rail} {
                 if {$type eq "nfet"} {
                     set bottom 0

@@ -2,12 +2,12 @@ import re
 
 import pytest
 
-from conftest import generate
+from conftest import built_cells
 
 
 def channel_widths(mag):
     """Sum of the drawn channel widths of each device type in a .mag, in um."""
-    widths = {}
+    widths = {"scnmos": 0.0, "scpmos": 0.0}
     layer = None
     for line in mag.splitlines():
         heading = re.match(r"<< (\w+) >>", line)
@@ -19,13 +19,18 @@ def channel_widths(mag):
     return widths
 
 
-@pytest.mark.parametrize("drive", [1, 4])
-def test_cdl_width_is_the_drawn_width(tmp_path, drive):
-    result = generate("inv", drive, tmp_path)
-    assert result.returncode == 0, result.stderr
-    cell = f"hcg_inv_{drive}"
-    drawn = channel_widths((tmp_path / "mag" / f"{cell}.mag").read_text())
-    cdl = (tmp_path / "cdl" / f"{cell}.cdl").read_text()
-    written = {name: float(width) for name, width in re.findall(r"^M(\w+) .* W=([0-9.]+)", cdl, re.M)}
-    assert written["MN"] == pytest.approx(drawn["scnmos"], abs=1e-6)
-    assert written["MP"] == pytest.approx(drawn["scpmos"], abs=1e-6)
+@pytest.mark.parametrize("cell", built_cells())
+def test_cdl_width_is_the_drawn_width(library_build, cell):
+    drawn = channel_widths((library_build / "mag" / f"{cell}.mag").read_text())
+    cdl = (library_build / "cdl" / f"{cell}.cdl").read_text()
+    written = {"scnmos": 0.0, "scpmos": 0.0}
+    for model, width in re.findall(r"^M\w+ \S+ \S+ \S+ \S+ sky130_fd_pr__(\w)fet_01v8 W=([0-9.]+)", cdl, re.M):
+        written["scnmos" if model == "n" else "scpmos"] += float(width)
+    assert written["scnmos"] == pytest.approx(drawn["scnmos"], abs=1e-6)
+    assert written["scpmos"] == pytest.approx(drawn["scpmos"], abs=1e-6)
+
+
+def test_channel_widths_of_a_hand_written_layout():
+    mag = "<< scnmos >>\nrect 0 0 30 130\nrect 92 0 122 130\n<< scpmos >>\nrect 0 700 30 900\n"
+    assert channel_widths(mag) == pytest.approx({"scnmos": 1.30, "scpmos": 1.00})
+    assert channel_widths("") == {"scnmos": 0.0, "scpmos": 0.0}

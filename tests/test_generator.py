@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CASES, generate
+from conftest import CASES, built_cells, generate, split_cell
 
 TOPOLOGY = CASES / "topology"
 
@@ -85,13 +85,16 @@ def test_drive_scales_the_table(library_build):
     assert cell_width(library_build, "hcg_inv_4") == pytest.approx(2.30)
 
 
-@pytest.mark.parametrize("view", ["mag/{}.mag", "cdl/{}.cdl", "lef/{}.lef"])
-@pytest.mark.parametrize("family, drive", [("inv", 1), ("tap", 1), ("inv", 4)])
-def test_two_runs_are_byte_equal(tmp_path, family, drive, view):
-    cell = f"hcg_{family}_{drive}"
-    for run in ("first", "second"):
-        result = generate(family, drive, tmp_path / run)
-        assert result.returncode == 0, result.stderr
-    first = (tmp_path / "first" / view.format(cell)).read_bytes()
-    second = (tmp_path / "second" / view.format(cell)).read_bytes()
-    assert first == second
+@pytest.mark.parametrize("cell", built_cells())
+def test_two_runs_are_byte_equal(tmp_path, library_build, cell):
+    family, drive = split_cell(cell)
+    result = generate(family, drive, tmp_path)
+    assert result.returncode == 0, result.stderr
+    for view in ("mag/{}.mag", "cdl/{}.cdl", "lef/{}.lef"):
+        assert (tmp_path / view.format(cell)).read_bytes() == (library_build / view.format(cell)).read_bytes(), view
+
+
+def test_unroutable_net_is_refused_by_name(tmp_path):
+    message = refusal(generate("nand2_gap", 1, tmp_path))
+    assert message.startswith("hcg: hcg_nand2_gap_1: net ")
+    assert "cannot be routed" in message

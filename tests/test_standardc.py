@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, library_cells
+from conftest import ROOT, built_cells
 
 sys.path.insert(0, str(ROOT / "checks"))
 import standardc  # noqa: E402
@@ -25,7 +25,7 @@ def write_gds(path, marker=None, outline=(0, 0, 1380, 5100), tops=1):
 def test_every_built_cell_has_marker_on_outline(library_build):
     paths = sorted((library_build / "gds").glob("*.gds"))
     names = {path.stem for path in paths}
-    assert set(library_cells()) | {"hcg_inv_4"} <= names
+    assert set(built_cells()) <= names
     for path in paths:
         assert standardc.check(path) == [], path
 

@@ -310,22 +310,40 @@ proc hcg::place::orient_from {options index last} {
     return ""
 }
 
-# Vertical extent of one finger, against its rail or against the gap
+# Vertical extent of one finger: against its rail, against the gap, or
+# near the gap, as close as leaves a gate contact on the track next to the
+# pin tracks (track 5 for an nfet, 8 for a pfet)
 proc hcg::place::finger_range {type width align} {
     set w [u $width]
+    lassign $hcg::template::pin_tracks below above
+    set half_cut [expr {$hcg::template::cut / 2.0}]
     if {$type eq "nfet"} {
-        if {$align eq "rail"} {
-            set y1 [u $hcg::template::ndiff_bottom]
-            return [list $y1 [expr {$y1 + $w}]]
+        switch -- $align {
+            rail {
+                set y1 [u $hcg::template::ndiff_bottom]
+                return [list $y1 [expr {$y1 + $w}]]
+            }
+            near {
+                set y2 [u [expr {[hcg::template::track_y [expr {$below - 1}]] - $half_cut - $hcg::template::pc_to_ndiff}]]
+            }
+            default {
+                set y2 [u [expr {$hcg::template::ndiff_bottom + $hcg::template::max_nfet}]]
+            }
         }
-        set y2 [u [expr {$hcg::template::ndiff_bottom + $hcg::template::max_nfet}]]
         return [list [expr {$y2 - $w}] $y2]
     }
-    if {$align eq "rail"} {
-        set y2 [u $hcg::template::pdiff_top]
-        return [list [expr {$y2 - $w}] $y2]
+    switch -- $align {
+        rail {
+            set y2 [u $hcg::template::pdiff_top]
+            return [list [expr {$y2 - $w}] $y2]
+        }
+        near {
+            set y1 [u [expr {[hcg::template::track_y [expr {$above + 1}]] + $half_cut + $hcg::template::pc_to_pdiff}]]
+        }
+        default {
+            set y1 [u [expr {$hcg::template::pdiff_top - $hcg::template::max_pfet}]]
+        }
     }
-    set y1 [u [expr {$hcg::template::pdiff_top - $hcg::template::max_pfet}]]
     return [list $y1 [expr {$y1 + $w}]]
 }
 

@@ -113,8 +113,8 @@ proc hcg::read_topology {path cell} {
                 dict lappend topo pairs [dict create row $row ends $ends]
             }
             align {
-                if {[llength $fields] < 2 || [lindex $fields 0] ni {rail gap}} {
-                    fail $cell $row "expected 'align rail|gap DEVICE|nfet|pfet ...'"
+                if {[llength $fields] < 2 || [lindex $fields 0] ni {rail gap near}} {
+                    fail $cell $row "expected 'align rail|near|gap DEVICE|nfet|pfet ...'"
                 }
                 foreach name [lrange $fields 1 end] {
                     dict lappend topo aligns [list $name [lindex $fields 0] $row]

@@ -24,4 +24,4 @@ device   MP6   pfet  X     xb   VPWR   VPB   1.00  out
 order    nfet  MN4 MN2 MN1 MN3 MN5 | MN6
 order    pfet  MP4 MP2 MP1 MP3 MP5 | MP6
 # at the rails, so that neighbouring gate contacts can stand two tracks apart
-align    rail  nfet pfet
+align    near  nfet pfet

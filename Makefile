@@ -12,8 +12,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4
 
 # drives drawn by the same procedure and checked as drawings only, until the
-# characteriser covers them
-DRIVES := inv_4 buf_2 maj3_8
+# characteriser covers them; limits_1 is the test table with two fingers at
+# both finger limits
+DRIVES := inv_4 buf_2 maj3_8 limits_1
 
 BUILD := build
 DRIVE_BUILD := $(BUILD)/drives
@@ -34,11 +35,15 @@ drives-built: $(foreach c,$(DRIVE_NAMES),$(DRIVE_BUILD)/mag/$(c).mag)
 
 GENERATOR := $(wildcard generator/*.tcl)
 
+# a family with no table of its own is a test table in tests/cases/topology
+family = $(firstword $(subst _, ,$(1)))
+topology = $(if $(wildcard generator/topology/$(call family,$(1)).tcl),,HCG_TOPOLOGY=$(CURDIR)/tests/cases/topology/$(call family,$(1)).tcl)
+
 # one Magic process for each cell, in its own run folder: $(call generate,CELL,BUILD)
 define generate
 	@mkdir -p $(2)/run/hcg_$(1)
 	cd $(2)/run/hcg_$(1) && \
-	  HCG_FAMILY=$(firstword $(subst _, ,$(1))) HCG_DRIVE=$(lastword $(subst _, ,$(1))) \
+	  HCG_FAMILY=$(call family,$(1)) HCG_DRIVE=$(lastword $(subst _, ,$(1))) $(call topology,$(1)) \
 	  HCG_BUILD=$(CURDIR)/$(2) $(MAGIC) $(CURDIR)/generator/build_cell.tcl > magic.log 2>&1 || \
 	  { tail -20 magic.log; exit 1; }
 	@grep -q "^hcg: built hcg_$(1)" $(2)/run/hcg_$(1)/magic.log
@@ -47,7 +52,7 @@ endef
 $(BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
 	$(call generate,$*,$(BUILD))
 
-$(DRIVE_BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl
+$(DRIVE_BUILD)/mag/hcg_%.mag: $(GENERATOR) generator/topology/*.tcl tests/cases/topology/*.tcl
 	$(call generate,$*,$(DRIVE_BUILD))
 
 $(BUILD)/lef/hcg15t_site.lef: $(GENERATOR)
@@ -82,12 +87,16 @@ drives: all drives-built
 
 check: test marker signoff drives
 
-# hcg_inv_1 beside a tap, for doc/template.rst
-picture: $(BUILD)/doc/hcg_inv_1_tap.png
+# hcg_inv_1 beside a tap for doc/template.rst, and hcg_maj3_1 for doc/generator.rst
+picture: $(BUILD)/doc/hcg_inv_1_tap.png $(BUILD)/doc/hcg_maj3_1.png
 
 $(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells
 	@mkdir -p $(BUILD)/doc
-	$(PYTHON) doc/picture.py $(BUILD) $@
+	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_tap_1 hcg_inv_1
+
+$(BUILD)/doc/hcg_maj3_1.png: doc/picture.py cells
+	@mkdir -p $(BUILD)/doc
+	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_maj3_1
 
 clean:
 	rm -rf $(BUILD)

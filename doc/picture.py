@@ -1,4 +1,4 @@
-"""Draws hcg_tap_1 and hcg_inv_1 side by side from the built GDS: python3 doc/picture.py BUILD OUT.png"""
+"""Draws built cells side by side from their GDS: python3 doc/picture.py BUILD OUT.png CELL..."""
 
 import os
 import pathlib
@@ -7,17 +7,16 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["hcg_tap_1", "hcg_inv_1"]
 HIDDEN = {(235, 4), (81, 4)}
 
 
-def main(build, out):
+def main(build, out, cells):
     build = pathlib.Path(build)
     layout = db.Layout()
     layout.dbu = 0.001
-    row = layout.create_cell("tap_and_inv")
+    row = layout.create_cell("row")
     x = 0.0
-    for name in CELLS:
+    for name in cells:
         part = db.Layout()
         part.read(str(build / "gds" / f"{name}.gds"))
         cell = layout.create_cell(name)
@@ -36,8 +35,10 @@ def main(build, out):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_box(db.DBox(-0.4, -0.4, x + 0.4, 5.5))
-    view.save_image(str(out), 700, 1300)
+    view.save_image(str(out), round(240 * (x + 0.8)), 1300)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) < 4:
+        sys.exit("usage: python3 doc/picture.py BUILD OUT.png CELL...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])

@@ -9,71 +9,93 @@ rect -38 476 314 1058
 << pwell >>
 rect 0 0 276 408
 << scnmos >>
-rect 123 47 153 177
+rect 123 237 153 367
 << scpmos >>
-rect 123 773 153 973
+rect 123 633 153 833
 << ndiff >>
-rect 27 133 123 177
-rect 27 99 35 133
-rect 69 99 123 133
-rect 27 47 123 99
-rect 153 133 249 177
-rect 153 99 207 133
-rect 241 99 249 133
-rect 153 47 249 99
+rect 67 353 123 367
+rect 67 319 75 353
+rect 109 319 123 353
+rect 67 285 123 319
+rect 67 251 75 285
+rect 109 251 123 285
+rect 67 237 123 251
+rect 153 353 209 367
+rect 153 319 167 353
+rect 201 319 209 353
+rect 153 285 209 319
+rect 153 251 167 285
+rect 201 251 209 285
+rect 153 237 209 251
 << pdiff >>
-rect 27 920 123 973
-rect 27 886 35 920
-rect 69 886 123 920
-rect 27 852 123 886
-rect 27 818 35 852
-rect 69 818 123 852
-rect 27 773 123 818
-rect 153 920 249 973
-rect 153 886 207 920
-rect 241 886 249 920
-rect 153 852 249 886
-rect 153 818 207 852
-rect 241 818 249 852
-rect 153 773 249 818
+rect 67 818 123 833
+rect 67 784 75 818
+rect 109 784 123 818
+rect 67 750 123 784
+rect 67 716 75 750
+rect 109 716 123 750
+rect 67 682 123 716
+rect 67 648 75 682
+rect 109 648 123 682
+rect 67 633 123 648
+rect 153 818 209 833
+rect 153 784 167 818
+rect 201 784 209 818
+rect 153 750 209 784
+rect 153 716 167 750
+rect 201 716 209 750
+rect 153 682 209 716
+rect 153 648 167 682
+rect 201 648 209 682
+rect 153 633 209 648
 << ndiffc >>
-rect 35 99 69 133
-rect 207 99 241 133
+rect 75 319 109 353
+rect 75 251 109 285
+rect 167 319 201 353
+rect 167 251 201 285
 << pdiffc >>
-rect 35 886 69 920
-rect 35 818 69 852
-rect 207 886 241 920
-rect 207 818 241 852
+rect 75 784 109 818
+rect 75 716 109 750
+rect 75 648 109 682
+rect 167 784 201 818
+rect 167 716 201 750
+rect 167 648 201 682
 << poly >>
-rect 123 973 153 999
-rect 123 475 153 773
-rect 37 459 153 475
-rect 37 425 47 459
-rect 81 425 153 459
-rect 37 409 153 425
-rect 123 177 153 409
-rect 123 21 153 47
+rect 123 833 153 859
+rect 123 543 153 633
+rect 111 527 165 543
+rect 111 493 121 527
+rect 155 493 165 527
+rect 111 477 165 493
+rect 123 367 153 477
+rect 123 211 153 237
 << polycont >>
-rect 47 425 81 459
+rect 121 493 155 527
 << locali >>
 rect 0 1003 29 1037
 rect 63 1003 121 1037
 rect 155 1003 213 1037
 rect 247 1003 276 1037
-rect 35 920 69 1003
-rect 35 852 69 886
-rect 35 802 69 818
-rect 207 920 241 936
-rect 207 852 241 886
-rect 207 555 241 818
-rect 29 459 81 555
-rect 29 425 47 459
-rect 29 405 81 425
-rect 207 405 247 555
-rect 35 133 69 149
-rect 35 17 69 99
-rect 207 133 241 405
-rect 207 83 241 99
+rect 75 818 109 1003
+rect 75 750 109 784
+rect 75 682 109 716
+rect 75 629 109 648
+rect 167 818 201 867
+rect 167 750 201 784
+rect 167 682 201 716
+rect 201 648 247 663
+rect 167 629 247 648
+rect 105 493 121 527
+rect 155 493 171 527
+rect 121 425 155 493
+rect 213 391 247 629
+rect 75 353 109 391
+rect 75 285 109 319
+rect 75 17 109 251
+rect 167 357 247 391
+rect 167 353 201 357
+rect 167 285 201 319
+rect 167 221 201 251
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -99,9 +121,9 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 -48 276 -17
 << labels >>
-flabel locali 29 405 81 555 0 FreeSans 160 0 0 0 A
+flabel locali 121 425 155 527 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 207 405 247 555 0 FreeSans 160 0 0 0 Y
+flabel locali 213 425 247 527 0 FreeSans 160 0 0 0 Y
 port 6 nsew signal output
 flabel metal1 0 -48 276 48 0 FreeSans 160 0 0 0 VGND
 port 2 nsew ground bidirectional

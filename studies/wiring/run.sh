@@ -1,22 +1,26 @@
 #!/usr/bin/env bash
 # Wiring capacitance of each pin net, hcg15t cells beside their kit counterparts,
-# and hcg_inv_1 drawn against the gap and at the rails. Run from anywhere after `make`.
+# and hcg_inv_1 and hcg_maj3_1 drawn at the rails. Run from anywhere after `make`.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 python=${PYTHON:-python3}
 
-# the rail-aligned inverter, built beside the drives
-mkdir -p build/drives/run/hcg_inv_rail_1
-(cd build/drives/run/hcg_inv_rail_1 &&
-  HCG_FAMILY=inv_rail HCG_DRIVE=1 HCG_BUILD="$PWD/../.." HCG_TOPOLOGY="$OLDPWD/studies/wiring/inv_rail.tcl" \
-  magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-  "$OLDPWD/generator/build_cell.tcl" > magic.log 2>&1)
+# the rail-aligned variants, built beside the drives
+for family in inv_rail maj3_rail; do
+  mkdir -p "build/drives/run/hcg_${family}_1"
+  (cd "build/drives/run/hcg_${family}_1" &&
+    HCG_FAMILY=$family HCG_DRIVE=1 HCG_BUILD="$PWD/../.." HCG_TOPOLOGY="$OLDPWD/studies/wiring/$family.tcl" \
+    magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$OLDPWD/generator/build_cell.tcl" > magic.log 2>&1)
+done
 
 ours=(hcg_inv_1 hcg_buf_8 hcg_maj3_1 hcg_maj3_4)
 kit=(sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_4)
 signoff extract signoff/hcg.toml "${ours[@]}" "${kit[@]}" > /dev/null
-signoff extract signoff/generate.toml -D cell=hcg_inv_rail_1 hcg_inv_rail_1 > /dev/null
+for cell in hcg_inv_rail_1 hcg_maj3_rail_1; do
+  signoff extract signoff/generate.toml -D cell=$cell $cell > /dev/null
+done
 
 printf '%-24s %-4s %8s\n' cell pin fF
 for cell in hcg_inv_1 hcg_inv_rail_1 sky130_fd_sc_hd__inv_1; do
@@ -25,7 +29,7 @@ done
 for cell in hcg_buf_8 sky130_fd_sc_hd__buf_8; do
   "$python" checks/wiring.py "build/extracted/$cell.spice" A X | sed "s/^/$cell /"
 done
-for cell in hcg_maj3_1 sky130_fd_sc_hd__maj3_1 hcg_maj3_4 sky130_fd_sc_hd__maj3_4; do
+for cell in hcg_maj3_1 hcg_maj3_rail_1 sky130_fd_sc_hd__maj3_1 hcg_maj3_4 sky130_fd_sc_hd__maj3_4; do
   "$python" checks/wiring.py "build/extracted/$cell.spice" A B C X | sed "s/^/$cell /"
 done
 

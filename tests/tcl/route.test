@@ -39,6 +39,26 @@ foreach {family drive} $::cells {
     } -result {0 0}
 }
 
+# half of each layer's spacing, so that abutting cells keep the whole of it
+set ::edge_clearance {locali 17 metal1 14 ndiff 27 pdiff 27 poly 21 viali 19 ndiffc 19 pdiffc 19 polycont 19}
+foreach {family drive} $::cells {
+    set key $family,$drive
+    test edges-$family-$drive "every shape of hcg_${family}_$drive keeps half its spacing inside the cell edges" -body {
+        set width [dict get $::layouts $key placement width]
+        set faults {}
+        foreach shape [dict get $::layouts $key shapes] {
+            lassign $shape layer net x1 y1 x2 y2
+            if {[dict exists $::edge_clearance $layer]} {
+                set clear [dict get $::edge_clearance $layer]
+                if {$x1 < $clear || $x2 > $width - $clear} {
+                    lappend faults "$layer of $net at $x1..$x2"
+                }
+            }
+        }
+        set faults
+    } -result {}
+}
+
 test neighbouring-columns "a site edge and a site centre are never li1 of two nets at one height" -body {
     set found {}
     dict for {key layout} $::layouts {

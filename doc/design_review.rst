@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of hcg15t was reviewed before any design work, and a second review of the plan and the specification followed. This table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names the part that will cover it, and the item stays in ``signoff/pending``.
+The plan of hcg15t was reviewed before any design work, a second review of the plan and the specification followed, and the plan's placement and routing inside a cell had a review of its own, and a third one when it was built. These tables keep each finding with its failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names the part that will cover it, and the item stays in ``signoff/pending``.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - a cell painted with ``nfet`` and ``pfet`` gets no areaid.standardc (81/4), and nothing in sign-off notices
      - high
      - paint ``scnfet`` and ``scpfet`` after ``tech unlock``, and give the tap MASKHINTS_STDCELL
-     - ``tests/test_standardc.py`` on every library cell and hcg_inv_4, and ``checks/standardc.py`` on the build in ``make check``
+     - ``tests/test_standardc.py`` on every built cell and drive, and ``checks/standardc.py`` on the build in ``make check``
    * - R3
      - the paper's cost divides by the goal, so a negative hold goal rewards a miss
      - high
@@ -111,3 +111,123 @@ The second review's cases were found by reading the plan and the specification. 
      - not built yet: hcg_dlxtp_1, hcg_dfrtp_1 and the strike bench
 
 The strike runs also showed that an output stage which reads n1 and n3 through an inverting guard gate and then an output inverter gives Q the inverse of D. The latch's output stage must therefore have an odd number of inversions from n1 and n3, or read n0 and n2.
+
+Placement and routing
+---------------------
+
+The plan then gained placement and routing inside a cell, and its changed parts were reviewed (R12 to R16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - ABC cannot map the TMR counter onto INV, BUF, MAJ3 and the tie cell, and stops on an assertion or finds no AND2 in the genlib
+     - high
+     - ``abc -g AND,OR``, a techmap of AND and OR to MAJ3 with a tied input, ``hilomap``, and the netlist handed to the flow directly
+     - not built yet: the tmr_counter4 build with its count of 12 flip-flops and three voter sets (``block:routed:tmr_counter4``)
+   * - R13
+     - equal charge on the nfet drain of n0 and the pfet drain of n3 flips the schematic latch at 18 fC, and at the widest fingers these drains stand 1.13 um apart across the gap
+     - medium
+     - pair rows name each sensitive drain pair with its device type, and ``node_separation`` (1.38 um) is measured edge to edge in the plane, across the gap too
+     - ``tests/tcl/place.test``: a cross-row pair at exactly 1.38 um is accepted and one at 1.375 um is refused by the placer; the latch trial table places with its eight pair rows. Not built yet: the layout test on the built latch and the pair deck's figures
+   * - R14
+     - with a 1.90 um pfet finger beside a 1.60 um nfet, a gate contact's li1 cannot reach track 5 or 8 without passing the neighbouring drain's li1 under li.3
+     - medium
+     - the pfet finger limit is 1.70 um (``max_pfet`` in ``generator/template.tcl``)
+     - ``tests/cases/topology/limits.tcl``: two fingers at 1.60 and 1.70 um driven from an inner net, routed in ``tests/tcl/route.test`` and passing drc, lvs, abutment, pex, lef and original in ``make drives``
+   * - R15
+     - gate contacts on neighbouring site centres at one height leave their poly pads 0.19 um apart (poly.2), and mcons on neighbouring tracks of one column are 0.17 um apart (mcon.2)
+     - medium
+     - the router blocks gate contacts of other groups within 0.42 um in y on the neighbouring centres, and mcons on the neighbouring tracks of their own and the neighbouring columns
+     - ``tests/tcl/route.test`` (stagger and mcon cases on every cell and drive it builds), and drc on every built cell
+   * - R16
+     - the strike bench with control-net strikes and a pair ladder runs about 550 s at a 1 ps step
+     - medium
+     - the pair ladder in a deck of its own at five corners, the bench's step fixed in one options line and checked against a 1 ps run
+     - not built yet: the strike stage's time in CI and ``doc/budget.rst`` (``hcg:spec:*`` rows)
+
+Third review
+------------
+
+Before the placer and router were built, one reviewer with only the specification's text of the work and the plan looked for faults that a worked case could show, with a few runs of Magic and KLayout. The findings and what the built generator does with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - at fingers of 1.60 and 1.70 um, with contacts 0.04 um inside the diffusion, the drain li1 ends 0.01 um too close to a gate contact's li1 on track 8 (li.3)
+     - high
+     - diffusion contacts keep 0.06 um from the gap-side end of the diffusion, so the pfet strap starts at 3.145 um and track 8 keeps exactly 0.17 um; the 1.70 um limit stands
+     - the R14 case above: ``limits_1`` routes its inner gate net and passes drc
+   * - F2
+     - a pin fed by the cell through an mcon on track 5 or 8 in its own column leaves the block router's mcon on track 6 or 7 0.17 um away (mcon.2) and its met1 0.11 um away (met1.2)
+     - high
+     - the two landings of every pin count as mcons in the router, so no mcon of the cell stands on tracks 5 or 8 in the pin's column or beside it; a path to a pin through such an mcon is refused in the search
+     - ``tests/tcl/route.test`` (mcon cases), and ``tests/test_template.py``: on every built cell, a landing pad on tracks 6 and 7 of each pin keeps 0.14 um from every met1 of the cell and overlaps no other li1 (the pin-access test now reads OBS)
+   * - F3
+     - a contact on the cell edge puts diffusion outside the cell and li1 on the abutting cell's li1
+     - medium
+     - the first contact column is the site edge at 0.46 um, and the router's columns exclude the cell edges
+     - ``tests/tcl/route.test``: every shape keeps half its layer's spacing inside the cell edges; the abutment check on every cell
+   * - F4
+     - the sizing's channel length from 0.15 to 0.50 um cannot be drawn on a 0.46 um column pitch past 0.19 um (licon.11 in a standard cell)
+     - medium
+     - the sizing bounds the length to 0.15 to 0.19 um; the generator draws 0.15 um only so far
+     - not built yet: the sizing (``sizing:search:de_annealing``)
+   * - F5
+     - devices against the gap at the n-well limits (ndiff top 2.04, pdiff bottom 2.56) leave 0.095 um for a 0.17 um gate contact
+     - medium
+     - "against the gap" is set by the finger limits (ndiff top 1.835, pdiff bottom 3.165), and "near the gap" (1.595 and 3.21) frees tracks 5 and 8 for gate contacts
+     - drc on every built cell, and ``studies/wiring/run.sh``, which compares the placements by extracted capacitance (``doc/generator.rst``)
+   * - F6
+     - a 4.00 um pfet folds into three fingers of 1.3333 um, painted as 1.335 um, so a CDL with 4.00 um differs from the drawing
+     - low
+     - fingers are snapped to the grid and the CDL states the drawn sum (4.005 um)
+     - ``tests/tcl/place.test`` (the fold of hcg_maj3_4's output pfet) and ``tests/test_cdl_layout.py`` on every built cell
+   * - F7
+     - end contacts cannot stand 0.055 um from the gate on the site-edge grid
+     - low
+     - the end contact stands on the site edge next to its gate, 0.07 um away, so an end drain is 0.28 um long per um of width
+     - ``tests/test_extracted.py``: hcg_inv_1's extracted ad/w and as/w equal 0.28 um, the hand figure, and no drain of any built cell is longer
+   * - F8
+     - along a row, drain regions stand 0.15, 0.61, 1.07 or 1.53 um apart, so a pair at exactly 1.38 um can only be built across the gap
+     - low
+     - the at-limit cases are built across the gap, and a same-row pair needs four pitches
+     - ``tests/tcl/place.test`` (the R13 cases above)
+
+Found while building
+--------------------
+
+The generator as built met four more faults, each fixed at its cause:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - a 0.42 um and a 0.65 um finger sharing a contact column fail poly.7, since the wider diffusion needs 0.25 um past its gate and 0.075 um from the narrower gate where the gates leave 0.31 um
+     - the placer cuts the diffusion between devices of different height, and refuses a series stack of unequal devices
+     - ``tests/tcl/place.test`` (hcg_buf_2 gets a cut), and ``hcg_buf_2`` through the drawn checks in ``make drives``
+   * - hcg_buf_8 failed LVS with an inner net ``a`` beside its pin ``A``, which SPICE reads as one net
+     - the table reader refuses nets that differ only in case, and the inner net is ``ab``
+     - the LVS check of ``signoff run`` on hcg_buf_8
+   * - a cut that the placer makes itself left 0.21 um between two diffusion ends
+     - every cut leaves one site with no diffusion
+     - ``tests/tcl/place.test`` (the columns of hcg_buf_2) and drc of hcg_buf_2
+   * - an mcon of a net beside its own pin's landing cost only history, so the router kept it and never moved the net in its way
+     - a path that reaches its pin through such an mcon is refused in the search
+     - ``tests/tcl/route.test`` (mcon cases on hcg_inv_4, which routed wrong before the fix)

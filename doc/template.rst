@@ -3,7 +3,7 @@ The hcg15t template
 
 Every hcg15t cell is drawn on one template, so that any two cells abut in every flip and a row of them routes like any other standard-cell row. The template is 15 met1 tracks tall. Its numbers live in ``generator/template.tcl`` and nowhere else, and the generator reads them from there.
 
-The cell is split by one n-well edge. The nfets sit in the lower half, pulled down towards the VGND rail, and the pfets in the upper half, pushed up towards VPWR. Between the two rows of devices lies a gap that holds the gate contacts, the li1 joins and the li1 pins. Gates stand on site centres, and the diffusion contacts between them stand on site edges, so one contacted gate takes exactly one site.
+The cell is split by one n-well edge. The nfets sit in the lower half and the pfets in the upper half, each against the gap between the rows, near it, or at its rail, as the cell's table says. The gap holds the gate contacts, the li1 that joins the rows and the li1 pins. Gates stand on site centres, and the diffusion contacts between them stand on site edges, so one contacted gate takes exactly one site. How a table becomes a layout is in ``doc/generator.rst``.
 
 .. figure:: ../build/doc/hcg_inv_1_tap.png
    :width: 40%
@@ -43,39 +43,42 @@ All values are in um. The origin is the lower left corner of the cell.
      - the whole outline
      - Magic writes it over FIXED_BBOX for cells with ``scnfet`` or ``scpfet``, and for the tap from MASKHINTS_STDCELL
    * - Gates
-     - x = 0.69 + 0.46 i, L = 0.15, poly 0.13 past the diffusion
+     - on site centres, L = 0.15, poly 0.13 past the diffusion
      - one site per contacted gate
    * - Diffusion contacts
-     - first at x = 0.26, then on site edges, last 0.26 from the right edge
-     - the diffusion then ends 0.135 from the cell edge, half the 0.27 diffusion spacing
+     - on site edges, the first on the edge at 0.46, the last 0.46 from the right edge
+     - the diffusion then ends 0.335 inside the cell, and li1 never stands on the cell edge
    * - Cell width
-     - 0.46 (fingers + 2)
+     - 0.46 (contact columns + 1)
      - an inverter X1 is three sites, X4 (three fingers) is five
    * - nfet diffusion
-     - from y = 0.235 up, at most 1.60 wide
-     - 0.235 keeps the diffusion 0.135 and the poly end 0.105 from the edge
+     - at most 1.60 wide; from y = 0.235 up (rail), up to 1.595 (near) or up to 1.835 (gap)
+     - 0.235 keeps the diffusion 0.135 and the poly end 0.105 from the edge; 1.595 leaves a gate contact on track 5
    * - pfet diffusion
-     - from y = 4.865 down, at most 1.90 wide
-     - the same margins at the top edge
+     - at most 1.70 wide; from y = 4.865 down (rail), from 3.21 up (near) or from 3.165 up (gap)
+     - the same margins at the top edge; 3.21 leaves a gate contact on track 8, and 1.70 keeps track 8 free of drain li1 (finding R14)
    * - Least width
      - 0.42 for nfet and pfet
      - no nfet_01v8 model bin below 0.42 (finding R0)
    * - Contacts in a finger
-     - 0.17 cuts at a 0.34 pitch, centred in the finger, at least 0.10 from its rail end and 0.06 from its gap end
-     - a drain strap that ends 0.08 past its last cut stays 0.17 clear of the li1 rail
+     - 0.17 cuts at a 0.34 pitch, centred in the finger, at least 0.06 from its ends and with the li1 strap of a drain 0.17 clear of the li1 rail
+     - the strap ends 0.08 past its last cut, or at the edge of the routing node it reaches into
    * - Gate contact
-     - polycont at x = 0.32, y = 2.21, on a poly bar as tall as its pad (0.33)
-     - at x = 0.32 its npc is 0.135 from the edge, so a flipped neighbour's npc is 0.27 away
-   * - Drain joins
-     - li1 at y = 2.55, between the first and the last drain
-     -
+     - polycont on a poly pad of 0.27 by 0.33 at a track height, with an li1 pad of 0.33 by 0.17
+     - 0.19 from ndiff and 0.235 from pdiff; 0.42 in y from another net's contact on a neighbouring centre (finding R15)
+   * - Routing
+     - li1 on site edges and centres at track heights, met1 0.14 wide on tracks 1 to 5 and 8 to 13, landings 0.29 by 0.23
+     - tracks 6 and 7 are left to the block router
    * - Pins
-     - li1, from y = 2.025 to 2.775, over a site centre
-     - reached from met1 tracks 6 and 7
+     - li1, from y = 2.125 to 2.635, over a site centre
+     - reached from met1 tracks 6 and 7, with no mcon of the cell on tracks 5 or 8 beside them
+   * - Node pairs
+     - ``node_separation`` 1.38, edge to edge in the plane
+     - the drains of a sensitive pair of storage nodes (finding R13)
 
-Devices are painted as Magic's standard-cell types ``scnfet`` and ``scpfet`` (``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``), which the tech file locks, so the generator runs ``tech unlock *`` first. Only these two devices are used. Wider devices are folded into equal fingers on the 5 nm grid, and the nfet and pfet of one gate fold into the same number of fingers, so that each gate column carries one finger of each. A device whose fingers would fall below 0.42 um at that count stops the generator, which reports that the drive does not fit the template.
+Devices are painted as Magic's standard-cell types ``scnfet`` and ``scpfet`` (``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``), which the tech file locks, so the generator runs ``tech unlock *`` first. Only these two devices are used. Wider devices are folded into equal fingers on the 5 nm grid, and the nfet and pfet of one inverting stage fold into the same number of fingers, so that each gate column carries one finger of each. A device whose fingers would fall below 0.42 um at that count stops the generator, which reports that the drive does not fit the template.
 
-The n-well edge and the finger limits are the plan's values. The first cells passed DRC and abutment with them, so they were kept.
+The n-well edge and the nfet finger limit are the plan's values. The pfet finger limit came down from 1.90 to 1.70 um with the router (finding R14). The five cells of this release pass DRC and abutment with them.
 
 The tap
 -------
@@ -87,4 +90,4 @@ As in the kit's ``tapvpwrvgnd_1``, the tap has only VPWR and VGND as ports, beca
 How it was checked
 ------------------
 
-``signoff run signoff/hcg.toml`` passes the checks drc, abutment, lvs, pex, lef and original for hcg_inv_1 and hcg_tap_1. ``signoff run signoff/generate.toml`` runs the same drawn checks on hcg_inv_4, which is not in the library yet. Both run in ``make check``. A pytest case requires areaid.standardc to equal the outline in every built GDS, and ``make check`` repeats that on the build itself.
+``signoff run signoff/hcg.toml`` passes the checks drc, abutment, lvs, pex, lef and original for hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4. ``signoff run signoff/generate.toml`` runs the same drawn checks on hcg_inv_4, hcg_buf_2, hcg_maj3_8 and the finger-limit case ``limits_1``, which are not in the library. Both run in ``make check``. A pytest case requires areaid.standardc to equal the outline in every built GDS, and ``make check`` repeats that on the build itself.

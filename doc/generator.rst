@@ -92,7 +92,7 @@ The ``align`` row puts a device against its rail, against the gap, or near the g
      - top at 4.865 um
      - most of the height
 
-Against the gap, the gate poly is shortest and so is the li1 that joins the drains across the gap, but a gate contact fits only on tracks 6 and 7 (0.19 um from ndiff, 0.235 um from pdiff). Gate contacts of different nets on neighbouring gate columns must stand 0.42 um apart (finding R15), two tracks, so a row of different gates needs ``near`` or ``rail``. Near the gap leaves exactly one more track on each side. The table below compares the placements by the wiring capacitance of the extracted netlists (``studies/wiring/run.sh``, run on 2026-12-19 on the cells of this issue's CI build), and the kit's own cells beside them.
+Against the gap, the gate poly is shortest and so is the li1 that joins the drains across the gap, but a gate contact fits only on tracks 6 and 7 (0.19 um from ndiff, 0.235 um from pdiff). Gate contacts of different nets on neighbouring gate columns must stand 0.42 um apart (finding R15), two tracks, so a row of different gates needs ``near`` or ``rail``. Near the gap leaves exactly one more track on each side. The table below compares the placements by the wiring capacitance of the extracted netlists, with the kit's own cells beside them. ``studies/wiring/run.sh`` made it on 2026-12-19 from the committed tables, and from copies of the inverter and MAJ3 tables with every device at its rail.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Against the gap, the gate poly is shortest and so is the li1 that joins the drai
      - A 0.374
      - Y 0.417
      - inv_1: A 0.319, Y 0.389
-   * - hcg_inv_1, at the rails (``studies/wiring/inv_rail.tcl``)
+   * - hcg_inv_1, at the rails
      - A 0.609
      - Y 0.530
      -
@@ -121,7 +121,7 @@ Against the gap, the gate poly is shortest and so is the li1 that joins the drai
      - A 1.047, B 1.531, C 0.511
      - X 0.430
      - maj3_1: A 0.802, B 0.655, C 1.201, X 0.354
-   * - hcg_maj3_1, at the rails (``studies/wiring/maj3_rail.tcl``)
+   * - hcg_maj3_1, at the rails
      - A 1.749, B 1.889, C 0.866
      - X 0.526
      -

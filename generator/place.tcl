@@ -22,21 +22,22 @@ proc hcg::place::level_y {k} {
     return [u [hcg::template::track_y $k]]
 }
 
-# Chebyshev distance between two rectangles, 0 when they touch or overlap
-proc hcg::place::distance {a b} {
+# Gaps between two rectangles in x and in y, 0 where they overlap
+proc hcg::place::gaps {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
-    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [list [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}] [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]]
+}
+
+# Chebyshev distance between two rectangles, 0 when they touch or overlap
+proc hcg::place::distance {a b} {
+    lassign [gaps $a $b] dx dy
     return [expr {max($dx, $dy)}]
 }
 
 # Euclidean distance between two rectangles, edge to edge
 proc hcg::place::plane_distance {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
-    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+    lassign [gaps $a $b] dx dy
     return [expr {hypot($dx, $dy)}]
 }
 

@@ -327,29 +327,26 @@ proc hcg::route::others_at {state layer net g k} {
     return $count
 }
 
-# Cost of claiming a place: its history and the other nets already there
-proc hcg::route::li_cost {state net g k} {
+# Cost of claiming an li1 (L) or met1 (M) place: its history and the other
+# nets already on it or on the places beside it in its row
+proc hcg::route::place_cost {state layer net g k} {
     set cost 0
-    if {[dict exists $state history L,$g,$k]} {
-        incr cost [dict get $state history L,$g,$k]
+    if {[dict exists $state history $layer,$g,$k]} {
+        incr cost [dict get $state history $layer,$g,$k]
     }
     set others 0
     foreach dg {-1 0 1} {
-        incr others [others_at $state L $net [expr {$g + $dg}] $k]
+        incr others [others_at $state $layer $net [expr {$g + $dg}] $k]
     }
     return [expr {$cost + $others * 400 * [dict get $state pressure]}]
 }
 
+proc hcg::route::li_cost {state net g k} {
+    return [place_cost $state L $net $g $k]
+}
+
 proc hcg::route::met1_cost {state net g k} {
-    set cost 0
-    if {[dict exists $state history M,$g,$k]} {
-        incr cost [dict get $state history M,$g,$k]
-    }
-    set others 0
-    foreach dg {-1 0 1} {
-        incr others [others_at $state M $net [expr {$g + $dg}] $k]
-    }
-    return [expr {$cost + $others * 400 * [dict get $state pressure]}]
+    return [place_cost $state M $net $g $k]
 }
 
 # mcons closer than mcon.2, or with met1 landings closer than met1.2

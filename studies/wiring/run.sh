@@ -6,11 +6,14 @@ cd "$(dirname "$0")/../.."
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 python=${PYTHON:-python3}
 
-# the rail-aligned variants, built beside the drives
-for family in inv_rail maj3_rail; do
-  mkdir -p "build/drives/run/hcg_${family}_1"
-  (cd "build/drives/run/hcg_${family}_1" &&
-    HCG_FAMILY=$family HCG_DRIVE=1 HCG_BUILD="$PWD/../.." HCG_TOPOLOGY="$OLDPWD/studies/wiring/$family.tcl" \
+# the rail-aligned variants: the committed tables with every device at its rail
+mkdir -p build/study
+for family in inv maj3; do
+  sed -e "s/^cell .*/cell     ${family}_rail/" -e '/^align /d' "generator/topology/$family.tcl" > "build/study/${family}_rail.tcl"
+  echo "align    rail  nfet pfet" >> "build/study/${family}_rail.tcl"
+  mkdir -p "build/drives/run/hcg_${family}_rail_1"
+  (cd "build/drives/run/hcg_${family}_rail_1" &&
+    HCG_FAMILY=${family}_rail HCG_DRIVE=1 HCG_BUILD="$PWD/../.." HCG_TOPOLOGY="$OLDPWD/build/study/${family}_rail.tcl" \
     magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     "$OLDPWD/generator/build_cell.tcl" > magic.log 2>&1)
 done

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of hcg15t was reviewed before any design work, a second review of the plan and the specification followed, and the plan's placement and routing inside a cell had a review of its own, and a third one when it was built. These tables keep each finding with its failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names the part that will cover it, and the item stays in ``signoff/pending``.
+The plan of hcg15t was reviewed before any design work, and a second review of the plan and the specification followed. When the plan gained placement and routing inside a cell, one reviewer looked for faults in the changed parts, and a third review of the same parts came before the generator's placer and router were built. These tables keep each finding with its failing case, its severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names the part that will cover it, and the item stays in ``signoff/pending``.
 
 First review
 ------------
@@ -115,7 +115,7 @@ The strike runs also showed that an output stage which reads n1 and n3 through a
 Placement and routing
 ---------------------
 
-The plan then gained placement and routing inside a cell, and its changed parts were reviewed (R12 to R16).
+These are the findings on the plan's changed parts (R12 to R16).
 
 .. list-table::
    :header-rows: 1

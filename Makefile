@@ -12,9 +12,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4
 
 # drives drawn by the same procedure and checked as drawings only, until the
-# characteriser covers them; limits_1 is the test table with two fingers at
-# both finger limits
-DRIVES := inv_4 buf_2 maj3_8 limits_1
+# characteriser covers them; limits_1 (two fingers at both finger limits) and
+# dlxtp_1 (the DICE latch trial) are test tables
+DRIVES := inv_4 buf_2 maj3_8 limits_1 dlxtp_1
 
 BUILD := build
 DRIVE_BUILD := $(BUILD)/drives

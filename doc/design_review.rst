@@ -135,7 +135,7 @@ These are the findings on the plan's changed parts (R12 to R16).
      - equal charge on the nfet drain of n0 and the pfet drain of n3 flips the schematic latch at 18 fC, and at the widest fingers these drains stand 1.13 um apart across the gap
      - medium
      - pair rows name each sensitive drain pair with its device type, and ``node_separation`` (1.38 um) is measured edge to edge in the plane, across the gap too
-     - ``tests/tcl/place.test``: a cross-row pair at exactly 1.38 um is accepted and one at 1.375 um is refused by the placer; the latch trial table places with its eight pair rows. Not built yet: the layout test on the built latch and the pair deck's figures
+     - ``tests/tcl/place.test``: a cross-row pair at exactly 1.38 um is accepted and one at 1.375 um is refused by the placer; the latch trial table places with its eight pair rows and passes the drawn checks. Not built yet: the layout test on the built latch and the pair deck's figures
    * - R14
      - with a 1.90 um pfet finger beside a 1.60 um nfet, a gate contact's li1 cannot reach track 5 or 8 without passing the neighbouring drain's li1 under li.3
      - medium

@@ -207,11 +207,15 @@ MAJ3 X1 is two sites wider than the kit's: one site for the cut before the outpu
 The DICE latch trial
 --------------------
 
-``tests/cases/topology/dlxtp.tcl`` is the latch of the plan (32 transistors, a GATE inverter for each write gate, eight pair rows), not yet a library cell. The placer takes it: four runs of diffusion, one for each storage node, and a fifth for the guard gate and output, in 28 sites (12.88 um), with every sensitive pair at least 1.38 um apart. The router does not finish it. After 60 rounds the GATE contact of the second GATE inverter and the li1 of ``g1``, which crosses the gap on the column beside it, still claim neighbouring li1. Nearly every gate column of this order has different gates in its two rows (the core's nfet and pfet are gated by different nodes, and the write gates by GATE and their own inverter's output), so the gap holds two contacts in most columns and few places are left where li1 can cross it, and the long node nets then fill the met1 tracks. Because the routing fails, ``signoff run signoff/generate.toml --only drc,lvs`` had no layout to check. The case stays in ``tests/tcl/misses.test`` as a listed miss. The latch issue starts from these facts: an order that puts an nfet and a pfet with one gate net in one column (MN0 and MP2 are both gated by n1, and the write nfets and the GATE inverters' pfets by GATE) crosses the gap with one poly line and one contact.
+``tests/cases/topology/dlxtp.tcl`` is the latch of the plan (32 transistors, a GATE inverter for each write gate, eight pair rows), not yet a library cell, with placeholder widths. It is drawn in 26 sites (11.96 um, 60.996 um2, against 12 sites and 15.014 um2 for the kit's dlxtp_1) and passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/generate.toml``, which ``make drives`` repeats in CI. Every sensitive pair stands at least 1.38 um apart, as the placer checks.
+
+The order that routes builds the pfet row as a copy of the nfet row with the nodes two places on. In DICE, MN0 and MP2 are both gated by n1, MN1 and MP3 by n2, MN2 and MP0 by n3 and MN3 and MP1 by n0, and every GATE inverter's nfet and pfet share GATE, so each of these columns crosses the gap with one poly line and one contact. Only the four write-gate columns are cut in the gap (GATE on the nfet, the inverter's output on the pfet). Five diffusion runs are needed, since n0 and n2 (and n1 and n3) may not share the D (or db) column and the wider output inverter stands alone, so the four cuts cost four sites. The router finishes in 5 of its 60 rounds, in about 6 s of tclsh.
+
+A first order, with one run for each node and the pfet row matched to the nfet row device for device, had eight columns cut in the gap. It placed in 28 sites but did not route: after 60 rounds the GATE contact of the second GATE inverter and the li1 of ``g1``, which crossed the gap on the column beside it, still claimed neighbouring li1. Of 40 orders of the 26-site kind that were tried in tclsh, 11 routed, and the one kept has the shortest wiring (474 grid nodes of li1 and met1).
 
 Limits
 ------
 
-- A NAND2 stack (``tests/cases/topology/nand2.tcl``) routes at X1 but not at X2 or X3. Two parallel pfets of two fingers each cannot follow the nfet stack's mirror order, so most gate columns are cut in the gap. These are listed misses too.
+- A NAND2 stack (``tests/cases/topology/nand2.tcl``) routes at X1 but not at X2 or X3. Two parallel pfets of two fingers each cannot follow the nfet stack's mirror order, so most gate columns are cut in the gap. Both are listed misses in ``tests/tcl/misses.test``.
 - Devices against the gap that share neighbouring gate columns with different nets cannot be routed, since only tracks 6 and 7 can hold their contacts (``tests/cases/topology/nand2_gap.tcl``, which the generator refuses by naming a net).
 - Channel length is fixed at 0.15 um. The 0.46 um column pitch draws gates up to 0.19 um long (licon.11 in a standard cell), so the sizing's length must stay below that.

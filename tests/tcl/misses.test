@@ -8,8 +8,4 @@ foreach drive {2 3} {
     } -result 1
 }
 
-test latch-routes "the DICE latch table routes" -body {
-    dict exists [layout_of dlxtp 1] shapes
-} -result 1
-
 cleanupTests

@@ -1,7 +1,7 @@
 # Router: crossings, the grid's rules, refusals and repeatability
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set ::cells {inv 1 inv 4 buf 2 buf 8 maj3 1 maj3 4 maj3 8 limits 1 limits 2 nand2 1}
+set ::cells {inv 1 inv 4 buf 2 buf 8 maj3 1 maj3 4 maj3 8 limits 1 limits 2 nand2 1 dlxtp 1}
 set ::layouts [dict create]
 foreach {family drive} $::cells {
     dict set ::layouts $family,$drive [layout_of $family $drive]

@@ -45,9 +45,12 @@ device   MPQ2  pfet  qb    n2   t1     VPB   0.42  guard
 device   MPQ0  pfet  t1    n0   VPWR   VPB   0.42  guard
 device   MNO   nfet  Q     qb   VGND   VNB   0.65  out
 device   MPO   pfet  Q     qb   VPWR   VPB   1.00  out
-# four runs, one a node, with n0 and n2 (and n1 and n3) four runs apart
-order    nfet  MNG0 MN0 MNW0 | MND MNW1 MN1 MNG1 | MNW2 MN2 MNG2 | MNW3 MN3 MNG3 | MNQ2 MNQ0 MNO
-order    pfet  MPG0 MP0 MPW0 | MPD MPW1 MP1 MPG1 | MPW2 MP2 MPG2 | MPW3 MP3 MPG3 | MPQ2 MPQ0 MPO
+# Each pfet of the core, the inverters and the guard stands over the nfet
+# with the same gate, so the pfet row repeats the nfet row with the nodes
+# two places on (n2 over n0, n3 over n1). Only the four write gate columns
+# are cut in the gap.
+order    nfet  MNG3 MN1 MNW1 MND MNG1 | MNW3 MN3 MN2 MNW2 | MNG2 MN0 MNW0 | MNG0 MNQ0 MNQ2 | MNO
+order    pfet  MPG3 MP3 MPW3 MPD MPG1 | MPW1 MP1 MP0 MPW0 | MPG2 MP2 MPW2 | MPG0 MPQ0 MPQ2 | MPO
 align    rail  nfet pfet
 # sensitive drain pairs: same-polarity nodes, and each node's nfet drain
 # with its neighbour's pfet drain

@@ -24,10 +24,10 @@ CELL_NAMES := $(addprefix hcg_,$(CELLS))
 # library's views stay exactly the listed cells
 DRIVE_NAMES := $(addprefix hcg_,$(DRIVES) tap_1)
 
-.PHONY: all cells views check test marker signoff drives drives-built picture clean
+.PHONY: all cells views check test marker signoff drives drives-built picture characterise clean
 .DELETE_ON_ERROR:
 
-all: cells $(BUILD)/lef/hcg15t_site.lef
+all: cells $(BUILD)/lef/hcg15t_site.lef characterise
 
 cells: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 
@@ -59,14 +59,55 @@ $(BUILD)/lef/hcg15t_site.lef: $(GENERATOR)
 	@mkdir -p $(BUILD)/lef
 	tclsh generator/write_site.tcl $@
 
-# copies the rebuilt views over the committed ones, after a change to the generator
+# copies the rebuilt views over the committed ones, after a change to the
+# generator, a table or the characteriser
 views: all
+	@mkdir -p views/lib views/verilog views/datasheets
 	@for c in $(CELL_NAMES); do \
 	  cp $(BUILD)/mag/$$c.mag views/mag/; \
 	  cp $(BUILD)/cdl/$$c.cdl views/cdl/; \
 	  cp $(BUILD)/lef/$$c.lef views/lef/; \
+	  cp $(BUILD)/verilog/$$c.v views/verilog/; \
 	done
 	cp $(BUILD)/lef/hcg15t_site.lef views/lef/
+	cp $(LIBERTY) views/lib/
+	cp $(DATASHEETS) views/datasheets/
+
+# characterisation: the extraction that sign-off simulates, then one job (one
+# ngspice session) for each cell and corner, then one Liberty for each corner
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
+LOGIC_CELLS := $(filter-out hcg_tap_1,$(CELL_NAMES))
+CHARACTERISER := $(wildcard characterise/*.tcl) signoff/hcg.limits.toml
+EXTRACTED := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extracted/$(c).spice)
+LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/hcg15t__$(corner).lib)
+
+VERILOG := $(foreach c,$(CELL_NAMES),$(BUILD)/verilog/$(c).v)
+DATASHEETS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/datasheets/$(c).md)
+
+characterise: $(LIBERTY) $(VERILOG) $(DATASHEETS)
+
+.SECONDARY: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(c).tcl))
+
+$(BUILD)/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
+	signoff extract signoff/hcg.toml $(LOGIC_CELLS) --out $(BUILD)/extract > /dev/null
+	@touch $@
+
+$(EXTRACTED): $(BUILD)/extracted/stamp
+
+$(BUILD)/char/%.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
+	tclsh characterise/job.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $(BUILD)/extracted/$(notdir $*).spice $@
+
+$(BUILD)/lib/hcg15t__%.lib: $(foreach c,$(LOGIC_CELLS),$(BUILD)/char/%/$(c).tcl)
+	@mkdir -p $(BUILD)/lib
+	tclsh characterise/liberty.tcl $* $@ $^
+
+$(BUILD)/verilog/%.v: $(BUILD)/lib/hcg15t__tt_025C_1v80.lib characterise/views.tcl
+	@mkdir -p $(BUILD)/verilog
+	tclsh characterise/views.tcl verilog $* $< $@
+
+$(BUILD)/datasheets/%.md: $(BUILD)/lib/hcg15t__tt_025C_1v80.lib $(BUILD)/lib/hcg15t__ss_100C_1v60.lib characterise/views.tcl
+	@mkdir -p $(BUILD)/datasheets
+	tclsh characterise/views.tcl datasheet $* $(word 1,$^) $(word 2,$^) $@
 
 # each step of `make check` prints its wall time
 TIMED = @begin=$$(date +%s); $(1) || exit 1; echo "=== $(2): $$(( $$(date +%s) - begin )) s"

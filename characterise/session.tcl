@@ -108,7 +108,7 @@ proc char::session::point {session parameters commands} {
 proc char::session::values {lines} {
     set found [dict create]
     foreach line $lines {
-        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
+        if {[regexp {^\s*([A-Za-z_][\w.()#]*)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
             dict set found [string tolower $name] $value
         }
     }

@@ -44,12 +44,12 @@ First review
      - 49 copies of a cell in one transient take 0.7 GB and up to 35 s
      - high
      - one copy a point, one live session a worker, jobs grouped by corner
-     - not built yet: the characterisation stage's time and peak memory in CI and ``doc/budget.rst``
+     - the characterisation stage of ``.ci/run``, which prints its wall time and peak memory, recorded in ``doc/budget.rst``
    * - R6
      - after a failed ``reset`` in pipe mode, ``meas`` prints the previous point's value, and ``option temp`` is undone
      - medium
      - ``destroy all`` before each point, any error line restarts the session, temperature as a deck parameter
-     - not built yet: unit tests of the characteriser's session module
+     - ``tests/tcl/characterise.test``: a width with no model after a good point fails and the next point is fresh; a point at 100 C equals a batch run at 100 C and differs from 25 C
    * - R7
      - sign-off keeps only the mean of a yield row, so the missing seeds cannot be listed
      - medium
@@ -74,7 +74,7 @@ First review
      - a 200 ps step with default options is up to 9 % off in delay and 111 % in slew
      - medium
      - simulator options in one file, checked against a 1 ps fixed-step run
-     - not built yet: a unit test at one table point of each family, and the arcs check
+     - ``tests/tcl/characterise.test``: one table point of hcg_inv_1, hcg_buf_8 and hcg_maj3_1 within 1 % of a 1 ps step; and the arcs check of ``signoff run``
 
 Second review
 -------------

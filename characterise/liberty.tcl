@@ -1,0 +1,274 @@
+# Liberty of one corner, from the results of the jobs of every cell
+#
+#   tclsh characterise/liberty.tcl CORNER OUT.lib RESULT...
+
+source [file join [file dirname [file normalize [info script]]] cell.tcl]
+source [file join $char::root characterise options.tcl]
+source [file join $char::root characterise corners.tcl]
+
+namespace eval char::liberty {}
+
+proc char::liberty::number {value} {
+    return [format %.7f $value]
+}
+
+proc char::liberty::quoted_list {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
+}
+
+# Per point, the largest value over every side state of one input
+proc char::liberty::worst {tables pin direction key} {
+    set worst {}
+    foreach table $tables {
+        if {[dict get $table arc pin] ne $pin} {
+            continue
+        }
+        set index 0
+        foreach point [dict get $table points] {
+            set value [dict get $point $direction $key]
+            if {$index >= [llength $worst]} {
+                lappend worst $value
+            } elseif {$value > [lindex $worst $index]} {
+                lset worst $index $value
+            }
+            incr index
+        }
+    }
+    if {![llength $worst]} {
+        error "no table of pin $pin"
+    }
+    return $worst
+}
+
+proc char::liberty::table {indent name template slews loads values} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{" \
+        "$pad    index_1([quoted_list $slews]);" \
+        "$pad    index_2([quoted_list $loads]);"]
+    set rows {}
+    set count [llength $loads]
+    for {set row 0} {$row < [llength $slews]} {incr row} {
+        lappend rows [quoted_list [lrange $values [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]]
+    }
+    lappend lines "$pad    values([join $rows ", \\\n$pad        "]);" "$pad\}"
+    return [join $lines "\n"]
+}
+
+proc char::liberty::when {state} {
+    set terms {}
+    dict for {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc char::liberty::area {cell} {
+    set lef [file join $char::root views lef $cell.lef]
+    if {![file readable $lef]} {
+        error "$cell: no LEF at $lef, so no area"
+    }
+    set handle [open $lef r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "$cell: $lef states no SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+proc char::liberty::pg_pins {} {
+    return [join [list \
+        "        pg_pin (\"VGND\") \{" \
+        "            pg_type : \"primary_ground\";" \
+        "            related_bias_pin : \"VNB\";" \
+        "            voltage_name : \"VGND\";" \
+        "        \}" \
+        "        pg_pin (\"VNB\") \{" \
+        "            pg_type : \"pwell\";" \
+        "            physical_connection : \"device_layer\";" \
+        "            voltage_name : \"VNB\";" \
+        "        \}" \
+        "        pg_pin (\"VPB\") \{" \
+        "            pg_type : \"nwell\";" \
+        "            physical_connection : \"device_layer\";" \
+        "            voltage_name : \"VPB\";" \
+        "        \}" \
+        "        pg_pin (\"VPWR\") \{" \
+        "            pg_type : \"primary_power\";" \
+        "            related_bias_pin : \"VPB\";" \
+        "            voltage_name : \"VPWR\";" \
+        "        \}"] "\n"]
+}
+
+proc char::liberty::cell {result} {
+    set description [dict get $result description]
+    set cell [dict get $description cell]
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set tables [dict get $result tables]
+    set output [dict get $description output]
+    set lines [list "    cell (\"$cell\") \{"]
+
+    set leakage [dict get $result leakage]
+    set total 0.0
+    dict for {state value} $leakage {
+        lappend lines "        leakage_power () \{" "            value : [number $value];" \
+            "            when : \"[when $state]\";" "        \}"
+        set total [expr {$total + $value}]
+    }
+    lappend lines "        area : [number [area $cell]];" \
+        "        cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];" \
+        [pg_pins]
+
+    # inputs: capacitance as charge over swing, on one slew and the least load
+    set at [expr {$char::options::capacitance_slew * [llength $loads]}]
+    foreach pin [dict get $description inputs] {
+        set rise 0.0
+        set fall 0.0
+        foreach table $tables {
+            if {[dict get $table arc pin] eq $pin} {
+                set point [lindex [dict get $table points] $at]
+                set rise [expr {max($rise, [dict get $point input_rise])}]
+                set fall [expr {max($fall, [dict get $point input_fall])}]
+            }
+        }
+        lappend lines "        pin (\"$pin\") \{" \
+            "            capacitance : [number [expr {($rise + $fall) / 2}]];" \
+            "            direction : \"input\";" \
+            "            fall_capacitance : [number $fall];" \
+            "            max_transition : [number [lindex $slews end]];" \
+            "            related_ground_pin : \"VGND\";" \
+            "            related_power_pin : \"VPWR\";" \
+            "            rise_capacitance : [number $rise];" \
+            "        \}"
+    }
+
+    lappend lines "        pin (\"$output\") \{" \
+        "            direction : \"output\";" \
+        "            function : \"([dict get $description function])\";"
+    foreach pin [dict get $description inputs] {
+        lappend lines "            internal_power () \{" \
+            [table 16 fall_power power_outputs_1 $slews $loads [worst $tables $pin fall energy]] \
+            "                related_pin : \"$pin\";" \
+            [table 16 rise_power power_outputs_1 $slews $loads [worst $tables $pin rise energy]] \
+            "            \}"
+    }
+    lappend lines "            max_capacitance : [number [lindex $loads end]];" \
+        "            related_ground_pin : \"VGND\";" \
+        "            related_power_pin : \"VPWR\";"
+    foreach pin [dict get $description inputs] {
+        set senses [lsort -unique [lmap table $tables {
+            expr {[dict get $table arc pin] eq $pin ? [dict get $table arc sense] : [continue]}
+        }]]
+        if {[llength $senses] != 1} {
+            error "$cell: pin $pin is not unate ($senses)"
+        }
+        lappend lines "            timing () \{" \
+            [table 16 cell_fall del_1_7_7 $slews $loads [worst $tables $pin fall delay]] \
+            [table 16 cell_rise del_1_7_7 $slews $loads [worst $tables $pin rise delay]] \
+            [table 16 fall_transition del_1_7_7 $slews $loads [worst $tables $pin fall slew]] \
+            "                related_pin : \"$pin\";" \
+            [table 16 rise_transition del_1_7_7 $slews $loads [worst $tables $pin rise slew]] \
+            "                timing_sense : \"[lindex $senses 0]\";" \
+            "                timing_type : \"combinational\";" \
+            "            \}"
+    }
+    lappend lines "        \}" "    \}"
+    return [join $lines "\n"]
+}
+
+proc char::liberty::header {corner} {
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set index "1, 2, 3, 4, 5, 6, 7"
+    set lines [list \
+        "/* hcg15t at $name, written by characterise/liberty.tcl from ngspice runs on the extracted netlists */" \
+        "library (\"hcg15t__$name\") \{" \
+        "    comment : \"ngspice with the sky130A combined models, section [dict get $corner process]; .option $char::options::spice_options; maximum step [expr {round($char::options::step_ps_per_pf)}] ps per pF of load per drive, from $char::options::least_step_ps ps to $char::options::largest_step_ps ps; straight ramp input\";" \
+        "    technology (\"cmos\");" \
+        "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1mA\";" \
+        "    leakage_power_unit : \"1nW\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    capacitive_load_unit (1.0000000000, \"pf\");" \
+        "    default_cell_leakage_power : 0.0000000;" \
+        "    default_fanout_load : 1.0000000;" \
+        "    default_inout_pin_cap : 0.0000000;" \
+        "    default_input_pin_cap : 0.0000000;" \
+        "    default_output_pin_cap : 0.0000000;" \
+        "    default_max_transition : 1.5000000;" \
+        "    default_operating_conditions : \"$name\";" \
+        "    operating_conditions (\"$name\") \{" \
+        "        process : 1.0000000;" \
+        "        temperature : [number [dict get $corner temp]];" \
+        "        voltage : [number $vdd];" \
+        "        tree_type : \"balanced_tree\";" \
+        "    \}" \
+        "    nom_process : 1.0000000;" \
+        "    nom_temperature : [number [dict get $corner temp]];" \
+        "    nom_voltage : [number $vdd];" \
+        "    voltage_map (\"VPWR\", [number $vdd]);" \
+        "    voltage_map (\"VPB\", [number $vdd]);" \
+        "    voltage_map (\"VGND\", 0.0000000);" \
+        "    voltage_map (\"VNB\", 0.0000000);" \
+        "    input_threshold_pct_fall : [number [expr {100 * $char::options::delay_threshold}]];" \
+        "    input_threshold_pct_rise : [number [expr {100 * $char::options::delay_threshold}]];" \
+        "    output_threshold_pct_fall : [number [expr {100 * $char::options::delay_threshold}]];" \
+        "    output_threshold_pct_rise : [number [expr {100 * $char::options::delay_threshold}]];" \
+        "    slew_derate_from_library : 1.0000000;" \
+        "    slew_lower_threshold_pct_fall : [number [expr {100 * $char::options::slew_low}]];" \
+        "    slew_lower_threshold_pct_rise : [number [expr {100 * $char::options::slew_low}]];" \
+        "    slew_upper_threshold_pct_fall : [number [expr {100 * $char::options::slew_high}]];" \
+        "    slew_upper_threshold_pct_rise : [number [expr {100 * $char::options::slew_high}]];" \
+        "    lu_table_template (\"del_1_7_7\") \{" \
+        "        variable_1 : \"input_net_transition\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1(\"$index\");" \
+        "        index_2(\"$index\");" \
+        "    \}" \
+        "    power_lut_template (\"power_outputs_1\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        variable_2 : \"total_output_net_capacitance\";" \
+        "        index_1(\"$index\");" \
+        "        index_2(\"$index\");" \
+        "    \}"]
+    return [join $lines "\n"]
+}
+
+proc char::liberty::write {corner_name path results} {
+    set corner [char::corners::find $corner_name]
+    set cells {}
+    foreach result_path $results {
+        if {![file readable $result_path]} {
+            error "no results at $result_path"
+        }
+        set handle [open $result_path r]
+        set result [read $handle]
+        close $handle
+        if {[catch {dict get $result corner name} name] || $name ne $corner_name} {
+            error "$result_path holds no results of corner $corner_name"
+        }
+        dict set cells [dict get $result cell] [cell $result]
+    }
+    set handle [open $path w]
+    puts $handle [header $corner]
+    foreach name [lsort [dict keys $cells]] {
+        puts $handle ""
+        puts $handle [dict get $cells $name]
+    }
+    puts $handle "\}"
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh characterise/liberty.tcl CORNER OUT.lib RESULT..."
+        exit 2
+    }
+    if {[catch {char::liberty::write [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

@@ -1,6 +1,6 @@
 # hardenedcellgen
 
-hardenedcellgen builds hcg15t, a library of soft-error-hardened standard cells for SKY130 (sky130A) on a 15-track template of our own. Every cell is painted, labelled and ported by one Tcl procedure, `hcg::generate FAMILY DRIVE`, run inside Magic 8.3 with the sky130A tech file. The procedure reads the cell family's topology table, writes the CDL from that table, folds the transistors into fingers, places them in the table's column order, routes every net on li1 and met1, and writes the .mag, GDS and LEF views.
+hardenedcellgen builds hcg15t, a library of soft-error-hardened standard cells for SKY130 (sky130A) on a 15-track template of our own. Every cell is painted, labelled and ported by one Tcl procedure, `hcg::generate FAMILY DRIVE`, run inside Magic 8.3 with the sky130A tech file. The procedure reads the cell family's topology table, writes the CDL from that table, folds the transistors into fingers, places them in the table's column order, routes every net on li1 and met1, and writes the .mag, GDS and LEF views. The characteriser (`characterise/`, Tcl driving ngspice) then writes Liberty at five corners, a Verilog model and a datasheet for every cell from the netlists that sign-off extracts.
 
 The library holds hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4 so far. Every cell, view, study and fault that is not built yet is listed in `signoff/pending`, with its reason.
 
@@ -9,12 +9,13 @@ The library holds hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4 so 
 On a fresh machine, `bash .ci/run` installs what the project uses and runs both commands below. By hand:
 
 ```
-make            # builds the library into build/ (one Magic process for each cell)
+make            # builds the library into build/: one Magic process for each cell, then the characterisation
+make characterise   # the Liberty, Verilog and datasheets alone (about 7 minutes on 8 cores)
 make check      # pytest (with the tclsh tests), the rebuild of every cell from source, and signoff run
 make picture    # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
 ```
 
-`make views` copies the rebuilt .mag, CDL and LEF views over the committed ones in `views/`, after a change to the generator or a table. Sign-off compares the committed views with the rebuilt ones, so a change that is not copied fails.
+`make views` copies the rebuilt views (.mag, CDL, LEF, Liberty, Verilog and datasheets) over the committed ones in `views/`, after a change to the generator, a table or the characteriser. Sign-off compares the committed views with the rebuilt ones, so a change that is not copied fails.
 
 The project needs these tools on PATH: Magic 8.3, netgen, KLayout, ngspice and `signoff`, and the sky130A kit under `$PDK_ROOT`. Python needs the packages in `requirements.txt`, which `.ci/run` installs into `.venv`.
 
@@ -29,11 +30,12 @@ The least width of both nfet and pfet is 0.42 um. The specification allows nfets
 | Path | What it holds |
 | --- | --- |
 | `generator/` | `hcg.tcl` (`hcg::generate`), `template.tcl` (every number of the template), `topology.tcl`, `place.tcl`, `route.tcl`, `paint.tcl`, `views.tcl` (one step each), `topology/` (one table for each cell family) |
-| `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`) |
+| `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`), `lib/` (one Liberty for each corner), `verilog/`, `datasheets/` |
+| `characterise/` | the characteriser: `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `liberty.tcl`, `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
 | `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `pending` (open items) |
 | `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell, and `wiring.py`, the wiring capacitance of each net of an extracted netlist |
 | `tests/` | pytest cases, and in `tests/tcl/` the tclsh tests of the placer and router; inputs that we write are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | the template, the generator, the design review's findings and the CI budget |
+| `doc/` | the template, the generator, the characterisation, the design review's findings and the CI budget |
 | `studies/` | short runs that answer review cases or compare placements, each with its own run script |
 
 GDS, extraction output and logs are never committed. They are rebuilt in `build/`.

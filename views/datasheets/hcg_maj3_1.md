@@ -1,0 +1,31 @@
+<!-- hcg_maj3_1, written by characterise/views.tcl from hcg15t__tt_025C_1v80.lib and hcg15t__ss_100C_1v60.lib -->
+# hcg_maj3_1
+
+hcg_maj3_1 computes X = (A&B)|(B&C)|(C&A). Its counterpart in the kit is sky130_fd_sc_hd__maj3_1.
+
+| Pin | Direction |
+| --- | --- |
+| A | input |
+| B | input |
+| C | input |
+| X | output |
+| VPWR, VGND, VPB, VNB | supply and bodies |
+
+Area: 23.460 um2 (the kit's cell: 10.010 um2).
+
+Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 inputs). Delays run from 50 % to 50 %. Our slews run from 10 % to 90 % and the kit's from 20 % to 80 %, so the same slew value is a somewhat steeper ramp in the kit's tables. Energy is the internal energy of one rising and one falling output, input capacitance the mean of rise and fall.
+
+| Corner | Cell | Pin | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) | Input capacitance (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | hcg_maj3_1 | A | 160.5 | 304.3 | 157.0 | 134.8 | 27.05 | 3.22 |
+| tt_025C_1v80 | hcg_maj3_1 | B | 164.4 | 309.5 | 155.0 | 128.7 | 27.78 | 3.81 |
+| tt_025C_1v80 | hcg_maj3_1 | C | 153.1 | 274.0 | 157.5 | 136.3 | 24.40 | 1.66 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_1 | A | 193.9 | 382.5 | 118.5 | 98.9 | 28.22 | 2.75 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_1 | B | 188.3 | 373.7 | 119.2 | 106.9 | 25.46 | 2.54 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_1 | C | 198.2 | 392.2 | 118.4 | 100.1 | 29.00 | 3.05 |
+| ss_100C_1v60 | hcg_maj3_1 | A | 251.1 | 452.9 | 213.7 | 203.8 | 21.55 | 3.15 |
+| ss_100C_1v60 | hcg_maj3_1 | B | 258.8 | 463.0 | 209.0 | 191.9 | 22.33 | 3.73 |
+| ss_100C_1v60 | hcg_maj3_1 | C | 237.0 | 411.1 | 215.9 | 206.0 | 19.59 | 1.62 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_1 | A | 359.9 | 830.5 | 195.0 | 218.2 | 21.82 | 2.63 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_1 | B | 346.2 | 832.6 | 201.1 | 213.3 | 20.10 | 2.45 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_1 | C | 365.9 | 847.0 | 195.0 | 193.2 | 23.26 | 2.96 |

@@ -1,0 +1,31 @@
+<!-- hcg_maj3_4, written by characterise/views.tcl from hcg15t__tt_025C_1v80.lib and hcg15t__ss_100C_1v60.lib -->
+# hcg_maj3_4
+
+hcg_maj3_4 computes X = (A&B)|(B&C)|(C&A). Its counterpart in the kit is sky130_fd_sc_hd__maj3_4.
+
+| Pin | Direction |
+| --- | --- |
+| A | input |
+| B | input |
+| C | input |
+| X | output |
+| VPWR, VGND, VPB, VNB | supply and bodies |
+
+Area: 28.152 um2 (the kit's cell: 13.763 um2).
+
+Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 inputs). Delays run from 50 % to 50 %. Our slews run from 10 % to 90 % and the kit's from 20 % to 80 %, so the same slew value is a somewhat steeper ramp in the kit's tables. Energy is the internal energy of one rising and one falling output, input capacitance the mean of rise and fall.
+
+| Corner | Cell | Pin | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) | Input capacitance (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | hcg_maj3_4 | A | 188.0 | 464.7 | 91.9 | 137.4 | 70.51 | 3.18 |
+| tt_025C_1v80 | hcg_maj3_4 | B | 190.5 | 465.5 | 89.9 | 137.4 | 70.78 | 3.49 |
+| tt_025C_1v80 | hcg_maj3_4 | C | 179.6 | 431.5 | 93.2 | 137.6 | 67.43 | 1.67 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_4 | A | 175.2 | 338.4 | 56.1 | 68.1 | 64.93 | 4.38 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_4 | B | 166.3 | 326.7 | 56.5 | 70.6 | 58.60 | 4.14 |
+| tt_025C_1v80 | sky130_fd_sc_hd__maj3_4 | C | 177.8 | 336.9 | 56.1 | 68.1 | 65.76 | 4.96 |
+| ss_100C_1v60 | hcg_maj3_4 | A | 315.3 | 696.0 | 142.8 | 201.9 | 50.70 | 3.10 |
+| ss_100C_1v60 | hcg_maj3_4 | B | 320.5 | 700.1 | 140.8 | 198.0 | 51.05 | 3.41 |
+| ss_100C_1v60 | hcg_maj3_4 | C | 299.6 | 649.5 | 145.7 | 203.7 | 48.88 | 1.63 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_4 | A | 364.9 | 640.6 | 103.2 | 128.1 | 51.37 | 4.42 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_4 | B | 327.4 | 627.9 | 109.7 | 124.8 | 47.11 | 4.18 |
+| ss_100C_1v60 | sky130_fd_sc_hd__maj3_4 | C | 372.4 | 633.5 | 103.6 | 114.3 | 54.21 | 5.00 |

@@ -10,6 +10,8 @@ namespace eval hcg::route {
     variable step_jog 150
     variable step_met1 46
     variable via_cost 60
+    # cost of sharing a place with another net, times the round's pressure
+    variable overlap_cost 400
     variable history_step 100
     variable rounds 60
 }
@@ -338,7 +340,8 @@ proc hcg::route::place_cost {state layer net g k} {
     foreach dg {-1 0 1} {
         incr others [others_at $state $layer $net [expr {$g + $dg}] $k]
     }
-    return [expr {$cost + $others * 400 * [dict get $state pressure]}]
+    variable overlap_cost
+    return [expr {$cost + $others * $overlap_cost * [dict get $state pressure]}]
 }
 
 proc hcg::route::li_cost {state net g k} {
@@ -375,7 +378,8 @@ proc hcg::route::via_cost {state net g k} {
             }
         }
     }
-    return [expr {$cost + $others * 400 * [dict get $state pressure]}]
+    variable overlap_cost
+    return [expr {$cost + $others * $overlap_cost * [dict get $state pressure]}]
 }
 
 proc hcg::route::contact_cost {state net group index clashes} {
@@ -389,7 +393,7 @@ proc hcg::route::contact_cost {state net group index clashes} {
             if {[dict exists $state contacts $other_group]} {
                 lassign [dict get $state contacts $other_group] owner choice
                 if {$owner ne $net && $choice == $other_index} {
-                    incr cost [expr {400 * [dict get $state pressure]}]
+                    incr cost [expr {$hcg::route::overlap_cost * [dict get $state pressure]}]
                 }
             }
         }
@@ -400,11 +404,6 @@ proc hcg::route::contact_cost {state net group index clashes} {
 # One net: grows a tree from its first terminal, joining the nearest
 # unjoined terminal each time
 proc hcg::route::route_net {grid net terminals state clashes} {
-    variable step_li
-    variable step_jog
-    variable step_met1
-    variable via_cost
-
     set routed [dict create li [dict create] edges [dict create] met1 [dict create] vias [dict create] \
         contacts [dict create] pin ""]
     set tree [dict create]

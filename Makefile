@@ -9,12 +9,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # cells of the library, as FAMILY_DRIVE
-CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4
+CELLS := inv_1 tap_1 buf_8 maj3_1 maj3_4 dlxtp_1
 
 # drives drawn by the same procedure and checked as drawings only, until the
-# characteriser covers them; limits_1 (two fingers at both finger limits) and
-# dlxtp_1 (the DICE latch trial) are test tables
-DRIVES := inv_4 buf_2 maj3_8 limits_1 dlxtp_1
+# characteriser covers them; limits_1 (two fingers at both finger limits) is
+# a test table
+DRIVES := inv_4 buf_2 maj3_8 limits_1
 
 BUILD := build
 DRIVE_BUILD := $(BUILD)/drives
@@ -67,8 +67,8 @@ views: all
 	  cp $(BUILD)/mag/$$c.mag views/mag/; \
 	  cp $(BUILD)/cdl/$$c.cdl views/cdl/; \
 	  cp $(BUILD)/lef/$$c.lef views/lef/; \
-	  cp $(BUILD)/verilog/$$c.v views/verilog/; \
 	done
+	cp $(VERILOG) views/verilog/
 	cp $(BUILD)/lef/hcg15t_site.lef views/lef/
 	cp $(LIBERTY) views/lib/
 	cp $(DATASHEETS) views/datasheets/
@@ -76,12 +76,13 @@ views: all
 # characterisation: the extraction that sign-off simulates, then one job (one
 # ngspice session) for each cell and corner, then one Liberty for each corner
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
-LOGIC_CELLS := $(filter-out hcg_tap_1,$(CELL_NAMES))
+# the latch waits for the characterisation of its constraints
+LOGIC_CELLS := $(filter-out hcg_tap_1 hcg_dlxtp_1,$(CELL_NAMES))
 CHARACTERISER := $(wildcard characterise/*.tcl) signoff/hcg.limits.toml
 EXTRACTED := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extracted/$(c).spice)
 LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/hcg15t__$(corner).lib)
 
-VERILOG := $(foreach c,$(CELL_NAMES),$(BUILD)/verilog/$(c).v)
+VERILOG := $(foreach c,$(LOGIC_CELLS) hcg_tap_1,$(BUILD)/verilog/$(c).v)
 DATASHEETS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/datasheets/$(c).md)
 
 characterise: $(LIBERTY) $(VERILOG) $(DATASHEETS)
@@ -128,8 +129,9 @@ drives: all drives-built
 
 check: test marker signoff drives
 
-# hcg_inv_1 beside a tap for doc/template.rst, and hcg_maj3_1 for doc/generator.rst
-picture: $(BUILD)/doc/hcg_inv_1_tap.png $(BUILD)/doc/hcg_maj3_1.png
+# hcg_inv_1 beside a tap for doc/template.rst, hcg_maj3_1 for doc/generator.rst
+# and hcg_dlxtp_1, with its storage nodes labelled, for doc/latch.rst
+picture: $(BUILD)/doc/hcg_inv_1_tap.png $(BUILD)/doc/hcg_maj3_1.png $(BUILD)/doc/hcg_dlxtp_1.png
 
 $(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells
 	@mkdir -p $(BUILD)/doc
@@ -138,6 +140,10 @@ $(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells
 $(BUILD)/doc/hcg_maj3_1.png: doc/picture.py cells
 	@mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_maj3_1
+
+$(BUILD)/doc/hcg_dlxtp_1.png: doc/picture.py cells
+	@mkdir -p $(BUILD)/doc
+	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_dlxtp_1
 
 clean:
 	rm -rf $(BUILD)

@@ -77,12 +77,15 @@ proc char::session::send {session commands} {
     return [dict create status [expr {[llength $errors] ? "failed" : "ok"}] lines $lines errors $errors]
 }
 
+# Closing in blocking mode waits for ngspice to exit, so that its CPU time
+# reaches the job's own accounting
 proc char::session::close_session {session} {
     set channel [dict get $session channel]
     catch {
         puts $channel "quit"
         flush $channel
     }
+    catch {fconfigure $channel -blocking 1}
     catch {close $channel}
 }
 

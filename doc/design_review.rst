@@ -92,7 +92,7 @@ The second review's cases were found by reading the plan and the specification. 
    * - 1
      - One strike on the latch's shared GATE inverter opens all four write gates at once. In ``latch_strikes/case1_shared_gate.sp`` (planned latch, ss, 1.60 V, 100 C) 100 fC on GATE_B drives it to -0.78 V for 671 ps and the latch flips, while 100 fC on n0 is held. It flips from 60 fC up. Held, with a caveat: a strike that stops collecting at 0 V leaves the latch holding even at 150 fC.
      - every write gate has its own GATE inverter (``case1_split_gate.sp``: 100 fC on any one of them is held), and likewise for the flip-flop's clock and reset; the strike bench strikes every internal control node with D opposite to the stored value
-     - not built yet: hcg_dlxtp_1, hcg_dfrtp_1 and the strike bench (pending rows ``library:cell:hcg_dlxtp_1``, ``library:cell:hcg_dfrtp_1`` and the spec rows)
+     - ``generator/topology/dlxtp.tcl``: hcg_dlxtp_1 is drawn with a GATE inverter for each write gate (``doc/latch.rst``). Not built yet: hcg_dfrtp_1 and the strike bench (pending rows ``library:cell:hcg_dfrtp_1`` and the spec rows)
    * - 2
      - Synthesis merges the three counter copies. In ``counter_merge/run.sh`` both readings of the planned tmr_counter4 come out of Yosys with 4 flip-flops and no voter. With one voter set, ``opt_merge`` joins the registers; with a voter set for each copy, ABC finds the three next-state functions equal. Held.
      - each copy with its own voters in a ``keep_hierarchy`` module, fed from the voters in rotated order (12 flip-flops and 12 voters survive, also under ``opt_merge -share_all``); the build fails unless the final netlist has twelve flip-flops and three separate sets of next-state logic and voters
@@ -100,7 +100,7 @@ The second review's cases were found by reading the plan and the specification. 
    * - 3
      - A hold point that passes on Q's arrival can still store the wrong value. On the kit's dlxtp_1 at tt (``latch_hold/latch_hold.sp``), D falling 1 ns before GATE closes leaves Q's arrival at 1.000 times the unconstrained 223.8 ps, but stores 0. Bisection on arrival ends at -1861.5 ps, and on the stored value at -28.0 ps (the kit's table gives -26.1 ps at the nearest slews). Held.
      - a constraint point passes only if the right value is still stored well after the closing edge; the 10 % delay test applies only where an output edge is expected, and removal requires no output change
-     - not built yet: the characteriser (``library:view:liberty``)
+     - not built yet: the characterisation of the latch's constraints (``hcg:liberty:hcg_dlxtp_1/*``); the combinational cells' characteriser is built
    * - 4
      - Sizing covers the 65 corners of process, supply, temperature, load and slew, but not mismatch, so a sized latch can lose its write margin to mismatch at the worst skewed corner while the locked mismatch rows sample only tt. Held by reading the plan; nothing was simulated, because there is no sized cell.
      - fixed-seed mismatch samples at each property's worst corner, with the stored-state checks, enter the cost or reject candidates, and are repeated on the extracted netlist
@@ -108,7 +108,7 @@ The second review's cases were found by reading the plan and the specification. 
    * - 5
      - Two same-polarity storage nodes whose drains sit side by side can be upset by one particle. In ``latch_strikes/case5_dual_node.sp`` equal charge on n0 and n2 flips the planned latch from about 27 fC on each node (it holds at 25.6 fC), while 100 fC on n0 alone is held. Held.
      - the topology table lists same-polarity node pairs, the column order keeps their drains a stated distance apart, a test measures that distance in the layout, and the strike bench adds a shared-charge strike
-     - not built yet: hcg_dlxtp_1, hcg_dfrtp_1 and the strike bench
+     - the latch's pair rows, refused by the placer when closer than 1.38 um (``tests/tcl/place.test``), and measured on the built GDS by ``checks/pairs.py`` (``tests/test_pairs.py``, ``doc/latch.rst``). Not built yet: hcg_dfrtp_1 and the strike bench's pair deck
 
 The strike runs also showed that an output stage which reads n1 and n3 through an inverting guard gate and then an output inverter gives Q the inverse of D. The latch's output stage must therefore have an odd number of inversions from n1 and n3, or read n0 and n2.
 

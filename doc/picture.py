@@ -33,6 +33,10 @@ def main(build, out, cells):
         if (layer.source_layer, layer.source_datatype) in HIDDEN:
             layer.visible = False
     view.set_config("background-color", "#ffffff")
+    # labels large enough to read, so that pins and storage nodes are marked
+    view.set_config("default-text-size", "0.4")
+    view.set_config("text-lazy-rendering", "false")
+    view.set_config("apply-text-trans", "false")
     view.set_config("grid-visible", "false")
     view.zoom_box(db.DBox(-0.4, -0.4, x + 0.4, 5.5))
     view.save_image(str(out), round(240 * (x + 0.8)), 1300)

@@ -12,7 +12,7 @@ MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 # drives and test tables built beside the library cells
-EXTRA_CELLS = [("inv", 4), ("buf", 2), ("maj3", 8), ("limits", 1), ("dlxtp", 1)]
+EXTRA_CELLS = [("inv", 4), ("buf", 2), ("maj3", 8), ("limits", 1)]
 
 
 def generate(family, drive, build, topology=None):

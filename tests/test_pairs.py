@@ -4,12 +4,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "checks"))
 import pairs  # noqa: E402
 
-TABLE = CASES / "topology" / "dlxtp.tcl"
+TABLE = ROOT / "generator" / "topology" / "dlxtp.tcl"
 
 
 def write_layout(path, gap_nm, labels=("n0", "n2")):

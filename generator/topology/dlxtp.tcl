@@ -1,6 +1,4 @@
-# DICE latch, transparent while GATE is high: a trial of the placer and
-# router on the first-release latch, not yet a library cell. Widths are
-# placeholders until the latch is sized.
+# hcg_dlxtp: DICE latch, transparent while GATE is high, Q = D
 cell     dlxtp
 function "D"
 pin      D input

@@ -116,6 +116,12 @@ proc char::libread::cell {path cell} {
         set items [lindex $pin 3]
         if {[attribute $items direction] eq "input"} {
             dict set result pins $name [attribute $items capacitance]
+            foreach timing [groups $items timing] {
+                set type [attribute [lindex $timing 3] timing_type]
+                foreach table [lsearch -all -inline -index 0 [lindex $timing 3] group] {
+                    dict set result constraints $name $type [lindex $table 1] [table [lindex $table 3]]
+                }
+            }
             continue
         }
         foreach timing [groups $items timing] {
@@ -136,7 +142,8 @@ proc char::libread::cell {path cell} {
 
 proc char::libread::table {items} {
     set slews [split_numbers [attribute $items index_1]]
-    set loads [split_numbers [attribute $items index_2]]
+    # a table of one index is read as one of a single column
+    set loads [expr {[catch {attribute $items index_2} second] ? {0} : [split_numbers $second]}]
     set values [split_numbers [attribute $items values]]
     if {[llength $values] != [llength $slews] * [llength $loads]} {
         error "Liberty: a table of [llength $slews] by [llength $loads] holds [llength $values] values"
@@ -163,6 +170,12 @@ proc char::libread::lookup {table slew load} {
     set slews [dict get $table slews]
     set loads [dict get $table loads]
     lassign [bracket $slews $slew] i1 i2 fs
+    if {[llength $loads] == 1} {
+        set loads [list [lindex $loads 0] [lindex $loads 0]]
+        set values [dict get $table values]
+        lassign [bracket $slews $slew] i1 i2 fs
+        return [expr {[lindex $values $i1] + ([lindex $values $i2] - [lindex $values $i1]) * $fs}]
+    }
     lassign [bracket $loads $load] j1 j2 fl
     set count [llength $loads]
     set values [dict get $table values]

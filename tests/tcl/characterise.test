@@ -4,6 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::root characterise job.tcl]
 source [file join $::root characterise liberty.tcl]
+source [file join $::root characterise libread.tcl]
 
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hcg_characterise_[pid]]
 file mkdir $::scratch
@@ -171,6 +172,29 @@ test ff-corner-point "hcg_inv_1's rise at ff, 10 ps and 181.3 fF lies within 1 %
 } -cleanup {
     source [file join $::root characterise options.tcl]
 } -result 1
+
+# the constraint search
+source [file join $::root characterise latch.tcl]
+proc never {offset} { return 0 }
+proc always {offset} { return 1 }
+proc from {edge offset} { expr {$offset >= $edge} }
+test search-no-pass "a bracket that holds no pass is a failed search" -body {
+    refusal {char::latch::search "probe" -1.0 1.0 never}
+} -result {probe: the bracket holds no pass (fails at 1.0000 ns)}
+test search-no-fail "a bracket that holds no fail is a failed search" -body {
+    refusal {char::latch::search "probe" -1.0 1.0 always}
+} -result {probe: the bracket holds no fail (passes at -1.0000 ns)}
+test search-threshold "a search finds a threshold to 0.5 ps, from above" -body {
+    set found [char::latch::search "probe" -1.0 1.0 {from 0.1234}]
+    list [expr {$found >= 0.1234}] [expr {$found - 0.1234 <= 0.0005}]
+} -result {1 1}
+
+# the stored-value test on the kit's latch, with the kit's slew thresholds
+source [file join [file dirname [file normalize [info script]]] kit_latch.tcl]
+
+test kit-hold-falling "the hold of D falling on the kit's dlxtp_1 at tt lies within 5 ps of the kit's table, and a wrong stored value is refused" -body {
+    kit_hold 0
+} -result {1 0}
 
 # hand figures: gate oxide of 4.1 nm (Cox = 8.42 fF/um2) over the channel
 # area, plus the extracted wiring on A; and C V^2 of the largest load

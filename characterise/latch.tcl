@@ -1,0 +1,448 @@
+# The latch's job: arcs, constraints, pulse width and leakage of a
+# transparent-high latch (D, GATE, Q) at one corner, in one ngspice session.
+#
+# Every input is a piecewise-linear source with up to four edges whose times
+# and levels are deck parameters, so that write, hold and pulse sequences all
+# run in the session that loaded the models once. A constraint is found by
+# bisection, and a trial passes only if the right value is still stored 2 ns
+# after GATE closes and, where Q is to move, Q arrives within 10 % of its
+# unconstrained delay.
+#
+#   tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT
+
+source [file join [file dirname [file normalize [info script]]] job.tcl]
+
+namespace eval char::latch {
+    variable edges 4
+    # constraint grids: GATE's transition, then D's, in ns
+    variable constraint_slews {0.01 0.5 1.5}
+    # searches stop within this many ns; a first bracket is this wide on
+    # each side, plus both ramps, and later ones are narrower around the
+    # last value found
+    variable resolution 0.0005
+    variable reach 1.0
+    variable near 0.1
+    # trials only decide pass or fail, so they take a coarser step
+    variable trial_step_ps 2
+    # a stored value is read this long after GATE closes
+    variable hold_ns 2.0
+    variable arrival_margin 0.10
+}
+
+proc char::latch::write_deck {path description corner netlist} {
+    variable edges
+    set cell [dict get $description cell]
+    set ports [char::subckt_ports $netlist $cell]
+    set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set handle [open $path w]
+    puts $handle "* latch characterisation of $cell at [dict get $corner name]"
+    puts $handle ".lib \"$pdk\" [dict get $corner process]"
+    puts $handle ".include \"[file normalize $netlist]\""
+    puts $handle ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f"
+    foreach pin [dict get $description inputs] {
+        set name [string tolower $pin]
+        set line ".param ${name}_ramp=0.1n"
+        for {set edge 0} {$edge <= $edges} {incr edge} {
+            append line " ${name}_l$edge=0"
+            if {$edge > 0} {
+                append line " ${name}_t$edge=[expr {10 * $edge}]n"
+            }
+        }
+        puts $handle $line
+    }
+    puts $handle ".option temp={tempc} $char::options::spice_options"
+    puts $handle "VPWR VPWR 0 {vdd}"
+    puts $handle "VPB VPB 0 {vdd}"
+    puts $handle "VGND VGND 0 0"
+    puts $handle "VNB VNB 0 0"
+    foreach pin [dict get $description inputs] {
+        set name [string tolower $pin]
+        set points "0 {${name}_l0}"
+        for {set edge 1} {$edge <= $edges} {incr edge} {
+            set previous [expr {$edge - 1}]
+            append points " {${name}_t$edge} {${name}_l$previous} {${name}_t$edge+${name}_ramp} {${name}_l$edge}"
+        }
+        puts $handle "V$pin $pin 0 pwl($points)"
+    }
+    puts $handle "CL [dict get $description output] 0 {cload}"
+    puts $handle "X1 $ports $cell"
+    puts $handle ".end"
+    close $handle
+}
+
+# Parameters of one input's waveform: a start level and up to four edges,
+# each {time level} with time the edge's start in ns; unused edges repeat
+# the last level far beyond the end
+proc char::latch::waveform {pin slew start changes vdd} {
+    variable edges
+    set name [string tolower $pin]
+    set ramp [format %.4f [char::options::ramp $slew]]
+    set parameters [dict create ${name}_ramp ${ramp}n ${name}_l0 [expr {$start * $vdd}]]
+    set level $start
+    set index 1
+    foreach edge $changes {
+        lassign $edge time level
+        dict set parameters ${name}_t$index [format %.4fn $time]
+        dict set parameters ${name}_l$index [expr {$level * $vdd}]
+        incr index
+    }
+    for {} {$index <= $edges} {incr index} {
+        dict set parameters ${name}_t$index [format %.4fn [expr {1000 + $index}]]
+        dict set parameters ${name}_l$index [expr {$level * $vdd}]
+    }
+    return $parameters
+}
+
+# One transient: returns the dict of measured values, or fails loudly
+proc char::latch::run {sessionName label parameters stop commands {step 1}} {
+    upvar 1 $sessionName session
+    # ngspice now and then stops at a breakpoint with "timestep too small";
+    # the same run with a slightly smaller or larger largest step goes through
+    foreach scale {1.0 0.9 1.1} {
+        set largest [format %.3f [expr {$step * $scale}]]
+        set all [concat [list "tran ${largest}p [format %.4f $stop]n 0 ${largest}p"] $commands]
+        lassign [char::session::point $session $parameters $all] session outcome
+        if {[dict get $outcome status] eq "ok" || ![string match -nocase "*timestep too small*" [join [dict get $outcome lines]]]} {
+            break
+        }
+    }
+    if {[dict get $outcome status] ne "ok"} {
+        error "$label: [join [dict get $outcome errors] {; }]"
+    }
+    return [char::session::values [dict get $outcome lines]]
+}
+
+# Edge time of an input at 50 %: its ramp starts half a ramp earlier
+proc char::latch::start_for {middle slew} {
+    return [expr {$middle - [char::options::ramp $slew] / 2.0}]
+}
+
+# A write of value to the latch: GATE high at the start, closing at close_at,
+# with D at value from the start. Returns the waveform parameters.
+proc char::latch::trial {description vdd gate_slew data_slew sequence} {
+    dict with sequence {}
+    set parameters [waveform GATE $gate_slew $gate_start $gate_edges $vdd]
+    return [dict merge $parameters [waveform D $data_slew $data_start $data_edges $vdd]]
+}
+
+# Q's level at a time, as 0 or 1, or "" if it sits between the rails
+proc char::latch::level {value vdd} {
+    if {$value > 0.9 * $vdd} {
+        return 1
+    }
+    if {$value < 0.1 * $vdd} {
+        return 0
+    }
+    return ""
+}
+
+# Setup or hold of D against GATE falling, for D moving to value. The trial
+# opens GATE with D at the old value, lets it settle, then moves D at the
+# offset before (setup) or after (hold) GATE's falling midpoint.
+proc char::latch::constraint_trial {sessionName description vdd kind value gate_slew data_slew reference load offset} {
+    upvar 1 $sessionName session
+    variable hold_ns
+    variable arrival_margin
+    set old [expr {1 - $value}]
+    set close [expr {1.2 + [char::options::ramp $data_slew] + [char::options::ramp $gate_slew]}]
+    set close_start [start_for $close $gate_slew]
+    if {$kind eq "setup"} {
+        set move [expr {$close - $offset}]
+    } else {
+        set move [expr {$close + $offset}]
+    }
+    set sequence [dict create gate_start 1 gate_edges [list [list $close_start 0]] \
+        data_start $old data_edges [list [list [start_for $move $data_slew] $value]]]
+    set parameters [trial $description $vdd $gate_slew $data_slew $sequence]
+    dict set parameters cload ${load}p
+    # only samples of Q, since a measure that finds no edge would fail the run
+    set read [expr {$close + $hold_ns}]
+    set late [expr {$move + (1 + $arrival_margin) * $reference}]
+    set stop [expr {max($read, $late, $move + [char::options::ramp $data_slew]) + 0.1}]
+    set commands [list "meas tran stored find v(Q) at=[format %.4f $read]n" \
+        "meas tran arrival find v(Q) at=[format %.4f $late]n"]
+    variable trial_step_ps
+    set values [run session "setup and hold trial" $parameters $stop $commands $trial_step_ps]
+    set expected [expr {$kind eq "setup" ? $value : $old}]
+    if {[level [dict get $values stored] $vdd] ne $expected} {
+        return 0
+    }
+    # where Q is to move, it must have passed 50 % by then
+    if {$kind eq "setup"} {
+        set moved [expr {$value ? [dict get $values arrival] > $vdd / 2 : [dict get $values arrival] < $vdd / 2}]
+        return $moved
+    }
+    return 1
+}
+
+# Least passing offset by bisection, from a bracket that must hold one
+# failing and one passing end
+proc char::latch::search {label lowest highest test} {
+    variable resolution
+    set passes_high [uplevel 1 [list {*}$test $highest]]
+    set passes_low [uplevel 1 [list {*}$test $lowest]]
+    if {!$passes_high} {
+        error "$label: the bracket holds no pass (fails at [format %.4f $highest] ns)"
+    }
+    if {$passes_low} {
+        error "$label: the bracket holds no fail (passes at [format %.4f $lowest] ns)"
+    }
+    while {$highest - $lowest > $resolution} {
+        set middle [expr {($lowest + $highest) / 2.0}]
+        if {[uplevel 1 [list {*}$test $middle]]} {
+            set highest $middle
+        } else {
+            set lowest $middle
+        }
+    }
+    return $highest
+}
+
+# Unconstrained D to Q delay with GATE open, for the arrival test
+proc char::latch::transparent_delay {sessionName description vdd value data_slew load} {
+    upvar 1 $sessionName session
+    set sequence [dict create gate_start 1 gate_edges {} data_start [expr {1 - $value}] \
+        data_edges [list [list 1.0 $value]]]
+    set parameters [trial $description $vdd 0.01 $data_slew $sequence]
+    dict set parameters cload ${load}p
+    set half [expr {$vdd / 2}]
+    set direction [expr {$value ? "rise" : "fall"}]
+    set values [run session "transparent delay" $parameters [expr {4.0 + 2 * [char::options::ramp $data_slew]}] \
+        [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"]]
+    if {![dict exists $values delay]} {
+        error "[dict get $description cell]: no transparent delay measured"
+    }
+    return [expr {[dict get $values delay] * 1e9}]
+}
+
+# Least GATE pulse, 50 % to 50 %, that writes a new value; a pulse is never
+# narrower than its own ramp, so the search starts there, as in the kit
+proc char::latch::pulse_trial {sessionName description vdd value gate_slew width} {
+    upvar 1 $sessionName session
+    variable hold_ns
+    # store the old value, close, move D, then pulse GATE
+    set ramp [char::options::ramp $gate_slew]
+    set first_close [expr {0.5 + $ramp}]
+    set open [expr {$first_close + 1.0 + $ramp}]
+    set close [expr {$open + $width}]
+    set sequence [dict create gate_start 1 \
+        gate_edges [list [list [start_for $first_close $gate_slew] 0] [list [start_for $open $gate_slew] 1] [list [start_for $close $gate_slew] 0]] \
+        data_start [expr {1 - $value}] data_edges [list [list [expr {$first_close + 0.5}] $value]]]
+    set parameters [trial $description $vdd $gate_slew 0.01 $sequence]
+    set read [expr {$close + $hold_ns}]
+    variable trial_step_ps
+    set values [run session "pulse trial" $parameters [expr {$read + 0.1}] [list "meas tran stored find v(Q) at=[format %.4f $read]n"] $trial_step_ps]
+    return [expr {[level [dict get $values stored] $vdd] eq $value}]
+}
+
+# Both output edges of one arc in one transient, measured as the
+# combinational cells' points are: delays and slews in ns, internal and
+# supplied energy in pJ, and the input's charge as capacitance
+proc char::latch::edge_pair {sessionName description vdd pin sequence slew load windows stop inputs} {
+    upvar 1 $sessionName session
+    set parameters [trial $description $vdd $slew $slew $sequence]
+    dict set parameters cload ${load}p
+    set half [expr {$vdd * $char::options::delay_threshold}]
+    set low [expr {$vdd * $char::options::slew_low}]
+    set high [expr {$vdd * $char::options::slew_high}]
+    set first [dict get $sequence first]
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set input_first [dict get $sequence input_first]
+    set input_second [expr {$input_first eq "rise" ? "fall" : "rise"}]
+    set commands [list \
+        "meas tran delay_1 trig v($pin) val=$half [dict get $sequence trigger_1] targ v(Q) val=$half $first=1" \
+        "meas tran delay_2 trig v($pin) val=$half [dict get $sequence trigger_2] targ v(Q) val=$half $second=1"]
+    foreach {edge direction} [list 1 $first 2 $second] {
+        if {$direction eq "rise"} {
+            lappend commands "meas tran slew_$edge trig v(Q) val=$low rise=1 targ v(Q) val=$high rise=1"
+        } else {
+            lappend commands "meas tran slew_$edge trig v(Q) val=$high fall=1 targ v(Q) val=$low fall=1"
+        }
+    }
+    lassign $windows from_1 to_1 from_2 to_2
+    lappend commands \
+        "meas tran supply_1 integ i(vpwr) from=[format %.4f $from_1]n to=[format %.4f $to_1]n" \
+        "meas tran supply_2 integ i(vpwr) from=[format %.4f $from_2]n to=[format %.4f $to_2]n" \
+        "meas tran rest_1 find i(vpwr) at=[format %.4f [expr {$to_1 - 0.01}]]n" \
+        "meas tran rest_2 find i(vpwr) at=[format %.4f [expr {$to_2 - 0.01}]]n" \
+        "meas tran input_1 integ i(v$pin) from=[format %.4f [lindex $inputs 0]]n to=[format %.4f [lindex $inputs 1]]n" \
+        "meas tran input_2 integ i(v$pin) from=[format %.4f [lindex $inputs 2]]n to=[format %.4f [lindex $inputs 3]]n"
+    set step [char::options::max_step $load 1]
+    set values [run session "[dict get $description cell] $pin at slew $slew ns and load $load pF" $parameters $stop $commands $step]
+    foreach name {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 rest_1 rest_2 input_1 input_2} {
+        if {![dict exists $values $name]} {
+            error "[dict get $description cell] $pin at slew $slew ns and load $load pF: $name was not measured"
+        }
+    }
+    set result [dict create]
+    foreach {edge direction window} [list 1 $first [expr {($to_1 - $from_1) * 1e-9}] 2 $second [expr {($to_2 - $from_2) * 1e-9}]] {
+        set supplied [expr {-[dict get $values supply_$edge] * $vdd}]
+        set energy [expr {$supplied + [dict get $values rest_$edge] * $vdd * $window}]
+        if {$direction eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        dict set result $direction supply [expr {$supplied * 1e12}]
+        dict set result $direction delay [expr {[dict get $values delay_$edge] * 1e9}]
+        dict set result $direction slew [expr {[dict get $values slew_$edge] * 1e9}]
+        dict set result $direction energy [expr {$energy * 1e12}]
+    }
+    dict set result input_$input_first [expr {abs([dict get $values input_1]) / $vdd * 1e12}]
+    dict set result input_$input_second [expr {abs([dict get $values input_2]) / $vdd * 1e12}]
+    return $result
+}
+
+# D to Q with GATE open: D rises at t1 and falls at t2
+proc char::latch::data_point {sessionName description vdd slew load} {
+    upvar 1 $sessionName session
+    set ramp [char::options::ramp $slew]
+    set settle [char::options::settle $ramp $load 1]
+    set t1 0.5
+    set t2 [expr {$t1 + $ramp + $settle}]
+    set stop [expr {$t2 + $ramp + $settle}]
+    set sequence [dict create gate_start 1 gate_edges {} data_start 0 \
+        data_edges [list [list $t1 1] [list $t2 0]] first rise input_first rise trigger_1 rise=1 trigger_2 fall=1]
+    return [edge_pair session $description $vdd D $sequence $slew $load [list $t1 $t2 $t2 $stop] $stop [list $t1 $t2 $t2 $stop]]
+}
+
+# GATE to Q: with D moved while GATE is low, GATE's rise moves Q; first to
+# a 1, then back to a 0
+proc char::latch::gate_point {sessionName description vdd slew load} {
+    upvar 1 $sessionName session
+    set ramp [char::options::ramp $slew]
+    set settle [char::options::settle $ramp $load 1]
+    set close_1 0.5
+    set t1 [expr {$close_1 + $ramp + 1.0}]
+    set close_2 [expr {$t1 + $ramp + $settle}]
+    set t2 [expr {$close_2 + $ramp + 1.0}]
+    set stop [expr {$t2 + $ramp + $settle}]
+    set sequence [dict create gate_start 1 \
+        gate_edges [list [list $close_1 0] [list $t1 1] [list $close_2 0] [list $t2 1]] \
+        data_start 0 data_edges [list [list [expr {$close_1 + $ramp + 0.5}] 1] [list [expr {$close_2 + $ramp + 0.5}] 0]] \
+        first rise input_first rise trigger_1 rise=1 trigger_2 rise=2]
+    # energy from just before each rise of GATE to just before GATE falls
+    # again or the end; GATE's charge over each of its own edges alone
+    set span [expr {$ramp + 0.5}]
+    return [edge_pair session $description $vdd GATE $sequence $slew $load \
+        [list [expr {$t1 - 0.05}] [expr {$close_2 - 0.05}] [expr {$t2 - 0.05}] $stop] $stop \
+        [list [expr {$t1 - 0.01}] [expr {$t1 + $span}] [expr {$close_2 - 0.01}] [expr {$close_2 + $span}]]]
+}
+
+# Leakage of every state of D, GATE and the stored value, in nW
+proc char::latch::leakage {sessionName description vdd} {
+    upvar 1 $sessionName session
+    set result [dict create]
+    foreach {data gate stored} {1 1 1 0 1 0 1 0 1 1 0 0 0 0 1 0 0 0} {
+        set gate_edges [expr {$gate ? [list] : [list [list 1.0 0]]}]
+        set data_edges [expr {$data == $stored ? [list] : [list [list 2.0 $data]]}]
+        set sequence [dict create gate_start 1 gate_edges $gate_edges data_start $stored data_edges $data_edges]
+        set parameters [trial $description $vdd 0.01 0.01 $sequence]
+        set sources [dict create vpwr $vdd vpb $vdd vd [expr {$data * $vdd}] vgate [expr {$gate * $vdd}]]
+        set commands {}
+        dict for {source volts} $sources {
+            lappend commands "meas tran leak_$source find i($source) at=5.9n"
+        }
+        set values [run session "leakage" $parameters 6.0 $commands 5]
+        set power 0.0
+        dict for {source volts} $sources {
+            if {![dict exists $values leak_$source]} {
+                error "[dict get $description cell]: the leakage of D=$data GATE=$gate Q=$stored was not measured"
+            }
+            set power [expr {$power - $volts * [dict get $values leak_$source]}]
+        }
+        set check [run session "leakage state" $parameters 6.0 [list "meas tran q find v(Q) at=5.9n"] 5]
+        if {[level [dict get $check q] $vdd] ne $stored} {
+            error "[dict get $description cell]: the state D=$data GATE=$gate Q=$stored was not reached"
+        }
+        dict set result [list D $data GATE $gate Q $stored] [expr {abs($power) * 1e9}]
+    }
+    return $result
+}
+
+proc char::latch::job {cell corner_name netlist result_path} {
+    variable constraint_slews
+    variable reach
+    variable near
+    set description [char::description $cell {D GATE} Q "D" 1]
+    set corner [char::corners::find $corner_name]
+    set vdd [dict get $corner vdd]
+    set folder [file dirname [file normalize $result_path]]
+    file mkdir $folder
+    set deck [file join $folder [file rootname [file tail $result_path]].sp]
+    write_deck $deck $description $corner $netlist
+    set session [char::session::start $deck]
+    set loads $char::options::loads
+
+    set result [dict create cell $cell corner $corner kind latch description $description \
+        thresholds [list $char::options::delay_threshold $char::options::slew_low $char::options::slew_high] \
+        slews $char::options::slews loads $loads constraint_slews $constraint_slews]
+    dict set result leakage [leakage session $description $vdd]
+    foreach pin {D GATE} procedure {data_point gate_point} {
+        set points {}
+        foreach slew $char::options::slews {
+            foreach load $loads {
+                lappend points [$procedure session $description $vdd $slew $load]
+            }
+        }
+        dict set result arcs $pin $points
+    }
+
+    # constraints at the least load, judged on the stored value; each search
+    # starts near the last value found and falls back to the full bracket
+    set load [lindex $loads 0]
+    foreach kind {setup hold} {
+        foreach value {1 0} {
+            set table {}
+            set last ""
+            foreach gate_slew $constraint_slews {
+                foreach data_slew $constraint_slews {
+                    set reference [transparent_delay session $description $vdd $value $data_slew $load]
+                    set label "$cell $kind of D [expr {$value ? {rising} : {falling}}] at GATE slew $gate_slew ns and D slew $data_slew ns"
+                    set test [list constraint_trial session $description $vdd $kind $value $gate_slew $data_slew $reference $load]
+                    set found ""
+                    if {$last ne ""} {
+                        catch {set found [search $label [expr {$last - $near}] [expr {$last + $near}] $test]}
+                    }
+                    if {$found eq ""} {
+                        set wide [expr {$reach + [char::options::ramp $gate_slew] + [char::options::ramp $data_slew]}]
+                        set found [search $label -$wide $wide $test]
+                    }
+                    lappend table $found
+                    set last $found
+                }
+            }
+            dict set result constraints $kind $value $table
+        }
+    }
+    set widths {}
+    foreach gate_slew $constraint_slews {
+        set ramp [char::options::ramp $gate_slew]
+        set widest 0.0
+        foreach value {1 0} {
+            if {[pulse_trial session $description $vdd $value $gate_slew $ramp]} {
+                set width $ramp
+            } else {
+                set width [search "$cell GATE pulse at slew $gate_slew ns" $ramp [expr {$ramp + $reach}] \
+                    [list pulse_trial session $description $vdd $value $gate_slew]]
+            }
+            set widest [expr {max($widest, $width)}]
+        }
+        lappend widths $widest
+    }
+    dict set result pulse $widths
+    char::session::close_session $session
+
+    set handle [open $result_path w]
+    puts $handle $result
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT"
+        exit 2
+    }
+    if {[catch {char::latch::job {*}$argv} message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

@@ -76,8 +76,7 @@ views: all
 # characterisation: the extraction that sign-off simulates, then one job (one
 # ngspice session) for each cell and corner, then one Liberty for each corner
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
-# the latch waits for the characterisation of its constraints
-LOGIC_CELLS := $(filter-out hcg_tap_1 hcg_dlxtp_1,$(CELL_NAMES))
+LOGIC_CELLS := $(filter-out hcg_tap_1,$(CELL_NAMES))
 CHARACTERISER := $(wildcard characterise/*.tcl) signoff/hcg.limits.toml
 EXTRACTED := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extracted/$(c).spice)
 LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/hcg15t__$(corner).lib)
@@ -85,7 +84,10 @@ LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/hcg15t__$(corner).lib)
 VERILOG := $(foreach c,$(LOGIC_CELLS) hcg_tap_1,$(BUILD)/verilog/$(c).v)
 DATASHEETS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/datasheets/$(c).md)
 
-characterise: $(LIBERTY) $(VERILOG) $(DATASHEETS)
+# the latch's jobs take longest, so make starts them first
+LATCH_RESULTS := $(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/hcg_dlxtp_1.tcl)
+
+characterise: $(LATCH_RESULTS) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 
 .SECONDARY: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(c).tcl))
 
@@ -94,6 +96,9 @@ $(BUILD)/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 	@touch $@
 
 $(EXTRACTED): $(BUILD)/extracted/stamp
+
+$(BUILD)/char/%/hcg_dlxtp_1.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
+	tclsh characterise/latch.tcl hcg_dlxtp_1 $* $(BUILD)/extracted/hcg_dlxtp_1.spice $@
 
 $(BUILD)/char/%.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
 	tclsh characterise/job.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $(BUILD)/extracted/$(notdir $*).spice $@

@@ -104,30 +104,8 @@ proc char::point {sessionName description arc vdd slew load {nudge 0}} {
 
     # output edges: the first follows the input's rise, the second its fall
     set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
-    set second [expr {$first eq "rise" ? "fall" : "rise"}]
-    set half [expr {$vdd * $options::delay_threshold}]
-    set low [expr {$vdd * $options::slew_low}]
-    set high [expr {$vdd * $options::slew_high}]
-    set commands [list \
-        "tran ${step}p ${stop}n 0 ${step}p" \
-        "meas tran delay_1 trig v($pin) val=$half rise=1 targ v($output) val=$half $first=1" \
-        "meas tran delay_2 trig v($pin) val=$half fall=1 targ v($output) val=$half $second=1"]
-    foreach {edge direction} [list 1 $first 2 $second] {
-        if {$direction eq "rise"} {
-            lappend commands "meas tran slew_$edge trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
-        } else {
-            lappend commands "meas tran slew_$edge trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
-        }
-    }
-    set before [format %.4f [expr {$t2 - 0.01}]]
-    set end [format %.4f [expr {$stop - 0.01}]]
-    lappend commands \
-        "meas tran supply_1 integ i(vpwr) from=${t1}n to=${t2}n" \
-        "meas tran supply_2 integ i(vpwr) from=${t2}n to=${stop}n" \
-        "meas tran rest_1 find i(vpwr) at=${before}n" \
-        "meas tran rest_2 find i(vpwr) at=${end}n" \
-        "meas tran input_1 integ i(v$pin) from=${t1}n to=${t2}n" \
-        "meas tran input_2 integ i(v$pin) from=${t2}n to=${stop}n"
+    set commands [concat [list "tran ${step}p ${stop}n 0 ${step}p"] \
+        [edge_measures $pin $output $vdd $first "rise=1" "fall=1" [list $t1 $t2 $t2 $stop] [list $t1 $t2 $t2 $stop]]]
 
     lassign [session::point $session $parameters $commands] session outcome
     set values [session::values [dict get $outcome lines]]
@@ -138,19 +116,57 @@ proc char::point {sessionName description arc vdd slew load {nudge 0}} {
     if {[dict get $outcome status] ne "ok" && [string match -nocase "*timestep too small*" [join [dict get $outcome lines]]] && $nudge < 0.0014} {
         return [point session $description $arc $vdd $slew $load [expr {$nudge + 0.0007}]]
     }
-    set names {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 rest_1 rest_2 input_1 input_2}
-    foreach name $names {
-        if {[dict get $outcome status] ne "ok" || ![dict exists $values $name]} {
-            error "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF: $name was not measured [join [dict get $outcome errors] {; }]"
+    if {[dict get $outcome status] ne "ok"} {
+        error "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF: [join [dict get $outcome errors] {; }]"
+    }
+    return [edge_figures $values $vdd $load $first [list $t1 $t2 $t2 $stop] \
+        "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF"]
+}
+
+# Measures of two output edges after two edges of an input: delays from
+# the input's 50 % (triggers such as rise=1), 10 % to 90 % slews, the
+# supply's charge and resting current over each window {from to from to},
+# and the input's charge over each of its own windows
+proc char::edge_measures {pin output vdd first trigger_1 trigger_2 windows inputs} {
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set half [expr {$vdd * $options::delay_threshold}]
+    set low [expr {$vdd * $options::slew_low}]
+    set high [expr {$vdd * $options::slew_high}]
+    set commands [list \
+        "meas tran delay_1 trig v($pin) val=$half $trigger_1 targ v($output) val=$half $first=1" \
+        "meas tran delay_2 trig v($pin) val=$half $trigger_2 targ v($output) val=$half $second=1"]
+    foreach {edge direction} [list 1 $first 2 $second] {
+        if {$direction eq "rise"} {
+            lappend commands "meas tran slew_$edge trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
+        } else {
+            lappend commands "meas tran slew_$edge trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
         }
     }
+    lassign $windows from_1 to_1 from_2 to_2
+    lassign $inputs in_1 out_1 in_2 out_2
+    lappend commands \
+        "meas tran supply_1 integ i(vpwr) from=${from_1}n to=${to_1}n" \
+        "meas tran supply_2 integ i(vpwr) from=${from_2}n to=${to_2}n" \
+        "meas tran rest_1 find i(vpwr) at=[format %.4f [expr {$to_1 - 0.01}]]n" \
+        "meas tran rest_2 find i(vpwr) at=[format %.4f [expr {$to_2 - 0.01}]]n" \
+        "meas tran input_1 integ i(v$pin) from=${in_1}n to=${out_1}n" \
+        "meas tran input_2 integ i(v$pin) from=${in_2}n to=${out_2}n"
+    return $commands
+}
 
-    # energy from the supply, less leakage over the window and, on a rising
-    # output, the load's C V^2
-    set window_1 [expr {($t2 - $t1) * 1e-9}]
-    set window_2 [expr {($stop - $t2) * 1e-9}]
+# Figures of the two edges: delays and slews in ns, internal and supplied
+# energy in pJ (the supply's energy less leakage over the window and, on a
+# rising output, the load's C V^2), and the input's charge as capacitance
+proc char::edge_figures {values vdd load first windows label} {
+    foreach name {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 rest_1 rest_2 input_1 input_2} {
+        if {![dict exists $values $name]} {
+            error "$label: $name was not measured"
+        }
+    }
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    lassign $windows from_1 to_1 from_2 to_2
     set result [dict create]
-    foreach {edge direction window} [list 1 $first $window_1 2 $second $window_2] {
+    foreach {edge direction window} [list 1 $first [expr {($to_1 - $from_1) * 1e-9}] 2 $second [expr {($to_2 - $from_2) * 1e-9}]] {
         set supplied [expr {-[dict get $values supply_$edge] * $vdd}]
         set leaked [expr {-[dict get $values rest_$edge] * $vdd * $window}]
         set energy [expr {$supplied - $leaked}]
@@ -162,7 +178,6 @@ proc char::point {sessionName description arc vdd slew load {nudge 0}} {
         dict set result $direction slew [expr {[dict get $values slew_$edge] * 1e9}]
         dict set result $direction energy [expr {$energy * 1e12}]
     }
-    # charge into the input over each of its edges, as capacitance
     dict set result input_rise [expr {abs([dict get $values input_1]) / $vdd * 1e12}]
     dict set result input_fall [expr {abs([dict get $values input_2]) / $vdd * 1e12}]
     return $result

@@ -242,53 +242,13 @@ proc char::latch::edge_pair {sessionName description vdd pin sequence slew load 
     upvar 1 $sessionName session
     set parameters [trial $description $vdd $slew $slew $sequence]
     dict set parameters cload ${load}p
-    set half [expr {$vdd * $char::options::delay_threshold}]
-    set low [expr {$vdd * $char::options::slew_low}]
-    set high [expr {$vdd * $char::options::slew_high}]
-    set first [dict get $sequence first]
-    set second [expr {$first eq "rise" ? "fall" : "rise"}]
-    set input_first [dict get $sequence input_first]
-    set input_second [expr {$input_first eq "rise" ? "fall" : "rise"}]
-    set commands [list \
-        "meas tran delay_1 trig v($pin) val=$half [dict get $sequence trigger_1] targ v(Q) val=$half $first=1" \
-        "meas tran delay_2 trig v($pin) val=$half [dict get $sequence trigger_2] targ v(Q) val=$half $second=1"]
-    foreach {edge direction} [list 1 $first 2 $second] {
-        if {$direction eq "rise"} {
-            lappend commands "meas tran slew_$edge trig v(Q) val=$low rise=1 targ v(Q) val=$high rise=1"
-        } else {
-            lappend commands "meas tran slew_$edge trig v(Q) val=$high fall=1 targ v(Q) val=$low fall=1"
-        }
-    }
-    lassign $windows from_1 to_1 from_2 to_2
-    lappend commands \
-        "meas tran supply_1 integ i(vpwr) from=[format %.4f $from_1]n to=[format %.4f $to_1]n" \
-        "meas tran supply_2 integ i(vpwr) from=[format %.4f $from_2]n to=[format %.4f $to_2]n" \
-        "meas tran rest_1 find i(vpwr) at=[format %.4f [expr {$to_1 - 0.01}]]n" \
-        "meas tran rest_2 find i(vpwr) at=[format %.4f [expr {$to_2 - 0.01}]]n" \
-        "meas tran input_1 integ i(v$pin) from=[format %.4f [lindex $inputs 0]]n to=[format %.4f [lindex $inputs 1]]n" \
-        "meas tran input_2 integ i(v$pin) from=[format %.4f [lindex $inputs 2]]n to=[format %.4f [lindex $inputs 3]]n"
-    set step [char::options::max_step $load 1]
-    set values [run session "[dict get $description cell] $pin at slew $slew ns and load $load pF" $parameters $stop $commands $step]
-    foreach name {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 rest_1 rest_2 input_1 input_2} {
-        if {![dict exists $values $name]} {
-            error "[dict get $description cell] $pin at slew $slew ns and load $load pF: $name was not measured"
-        }
-    }
-    set result [dict create]
-    foreach {edge direction window} [list 1 $first [expr {($to_1 - $from_1) * 1e-9}] 2 $second [expr {($to_2 - $from_2) * 1e-9}]] {
-        set supplied [expr {-[dict get $values supply_$edge] * $vdd}]
-        set energy [expr {$supplied + [dict get $values rest_$edge] * $vdd * $window}]
-        if {$direction eq "rise"} {
-            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-        }
-        dict set result $direction supply [expr {$supplied * 1e12}]
-        dict set result $direction delay [expr {[dict get $values delay_$edge] * 1e9}]
-        dict set result $direction slew [expr {[dict get $values slew_$edge] * 1e9}]
-        dict set result $direction energy [expr {$energy * 1e12}]
-    }
-    dict set result input_$input_first [expr {abs([dict get $values input_1]) / $vdd * 1e12}]
-    dict set result input_$input_second [expr {abs([dict get $values input_2]) / $vdd * 1e12}]
-    return $result
+    set windows [lmap time $windows {format %.4f $time}]
+    set inputs [lmap time $inputs {format %.4f $time}]
+    set commands [char::edge_measures $pin Q $vdd [dict get $sequence first] \
+        [dict get $sequence trigger_1] [dict get $sequence trigger_2] $windows $inputs]
+    set label "[dict get $description cell] $pin at slew $slew ns and load $load pF"
+    set values [run session $label $parameters $stop $commands [char::options::max_step $load 1]]
+    return [char::edge_figures $values $vdd $load [dict get $sequence first] $windows $label]
 }
 
 # D to Q with GATE open: D rises at t1 and falls at t2
@@ -300,7 +260,7 @@ proc char::latch::data_point {sessionName description vdd slew load} {
     set t2 [expr {$t1 + $ramp + $settle}]
     set stop [expr {$t2 + $ramp + $settle}]
     set sequence [dict create gate_start 1 gate_edges {} data_start 0 \
-        data_edges [list [list $t1 1] [list $t2 0]] first rise input_first rise trigger_1 rise=1 trigger_2 fall=1]
+        data_edges [list [list $t1 1] [list $t2 0]] first rise trigger_1 rise=1 trigger_2 fall=1]
     return [edge_pair session $description $vdd D $sequence $slew $load [list $t1 $t2 $t2 $stop] $stop [list $t1 $t2 $t2 $stop]]
 }
 
@@ -318,7 +278,7 @@ proc char::latch::gate_point {sessionName description vdd slew load} {
     set sequence [dict create gate_start 1 \
         gate_edges [list [list $close_1 0] [list $t1 1] [list $close_2 0] [list $t2 1]] \
         data_start 0 data_edges [list [list [expr {$close_1 + $ramp + 0.5}] 1] [list [expr {$close_2 + $ramp + 0.5}] 0]] \
-        first rise input_first rise trigger_1 rise=1 trigger_2 rise=2]
+        first rise trigger_1 rise=1 trigger_2 rise=2]
     # energy from just before each rise of GATE to just before GATE falls
     # again or the end; GATE's charge over each of its own edges alone
     set span [expr {$ramp + 0.5}]

@@ -177,6 +177,102 @@ proc char::liberty::cell {result} {
     return [join $lines "\n"]
 }
 
+# The latch: leakage by state, the latch group, setup and hold of D against
+# GATE falling, the least GATE pulse, and the D and GATE arcs to Q
+proc char::liberty::latch_cell {result} {
+    set cell [dict get $result cell]
+    set slews [dict get $result slews]
+    set loads [dict get $result loads]
+    set grid [dict get $result constraint_slews]
+    set lines [list "    cell (\"$cell\") \{"]
+    set total 0.0
+    dict for {state value} [dict get $result leakage] {
+        lappend lines "        leakage_power () \{" "            value : [number $value];" \
+            "            when : \"[when $state]\";" "        \}"
+        set total [expr {$total + $value}]
+    }
+    lappend lines "        area : [number [area $cell]];" \
+        "        cell_leakage_power : [number [expr {$total / [dict size [dict get $result leakage]]}]];" \
+        "        latch (\"IQ\",\"IQ_N\") \{" "            data_in : \"D\";" "            enable : \"GATE\";" "        \}" \
+        [pg_pins]
+
+    # pin capacitance from each pin's own arc, on one slew and the least load
+    set at [expr {$char::options::capacitance_slew * [llength $loads]}]
+    foreach pin {D GATE} {
+        set point [lindex [dict get $result arcs $pin] $at]
+        set rise [dict get $point input_rise]
+        set fall [dict get $point input_fall]
+        lappend lines "        pin (\"$pin\") \{" \
+            "            capacitance : [number [expr {($rise + $fall) / 2}]];" \
+            "            clock : \"[expr {$pin eq {GATE} ? {true} : {false}}]\";" \
+            "            direction : \"input\";" \
+            "            fall_capacitance : [number $fall];" \
+            "            max_transition : [number [lindex $slews end]];" \
+            "            related_ground_pin : \"VGND\";" \
+            "            related_power_pin : \"VPWR\";" \
+            "            rise_capacitance : [number $rise];"
+        if {$pin eq "D"} {
+            foreach kind {setup hold} {
+                lappend lines "            timing () \{" \
+                    [constraint 16 fall_constraint $grid [dict get $result constraints $kind 0]] \
+                    "                related_pin : \"GATE\";" \
+                    [constraint 16 rise_constraint $grid [dict get $result constraints $kind 1]] \
+                    "                timing_type : \"${kind}_falling\";" \
+                    "            \}"
+            }
+        } else {
+            lappend lines "            timing () \{" \
+                "                related_output_pin : \"Q\";" \
+                "                related_pin : \"GATE\";" \
+                "                rise_constraint (\"constraint_3_0_1\") \{" \
+                "                    index_1([quoted_list $grid]);" \
+                "                    values([quoted_list [dict get $result pulse]]);" \
+                "                \}" \
+                "                timing_type : \"min_pulse_width\";" \
+                "            \}"
+        }
+        lappend lines "        \}"
+    }
+
+    lappend lines "        pin (\"Q\") \{" "            direction : \"output\";" "            function : \"IQ\";"
+    foreach pin {GATE D} {
+        set points [dict get $result arcs $pin]
+        lappend lines "            internal_power () \{" \
+            [table 16 fall_power power_outputs_1 $slews $loads [lmap point $points {dict get $point fall energy}]] \
+            "                related_pin : \"$pin\";" \
+            [table 16 rise_power power_outputs_1 $slews $loads [lmap point $points {dict get $point rise energy}]] \
+            "            \}"
+    }
+    lappend lines "            max_capacitance : [number [lindex $loads end]];" \
+        "            related_ground_pin : \"VGND\";" \
+        "            related_power_pin : \"VPWR\";"
+    foreach pin {D GATE} sense {positive_unate non_unate} type {combinational rising_edge} {
+        set points [dict get $result arcs $pin]
+        lappend lines "            timing () \{" \
+            [table 16 cell_fall del_1_7_7 $slews $loads [lmap point $points {dict get $point fall delay}]] \
+            [table 16 cell_rise del_1_7_7 $slews $loads [lmap point $points {dict get $point rise delay}]] \
+            [table 16 fall_transition del_1_7_7 $slews $loads [lmap point $points {dict get $point fall slew}]] \
+            "                related_pin : \"$pin\";" \
+            [table 16 rise_transition del_1_7_7 $slews $loads [lmap point $points {dict get $point rise slew}]] \
+            "                timing_sense : \"$sense\";" \
+            "                timing_type : \"$type\";" \
+            "            \}"
+    }
+    lappend lines "        \}" "    \}"
+    return [join $lines "\n"]
+}
+
+proc char::liberty::constraint {indent name grid values} {
+    set pad [string repeat " " $indent]
+    set count [llength $grid]
+    set rows {}
+    for {set row 0} {$row < $count} {incr row} {
+        lappend rows [quoted_list [lrange $values [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]]
+    }
+    return [join [list "$pad$name (\"vio_3_3_1\") \{" "$pad    index_1([quoted_list $grid]);" \
+        "$pad    index_2([quoted_list $grid]);" "$pad    values([join $rows ", \\\n$pad        "]);" "$pad\}"] "\n"]
+}
+
 proc char::liberty::header {corner} {
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -228,6 +324,16 @@ proc char::liberty::header {corner} {
         "        index_1(\"$index\");" \
         "        index_2(\"$index\");" \
         "    \}" \
+        "    lu_table_template (\"vio_3_3_1\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        variable_2 : \"constrained_pin_transition\";" \
+        "        index_1(\"1, 2, 3\");" \
+        "        index_2(\"1, 2, 3\");" \
+        "    \}" \
+        "    lu_table_template (\"constraint_3_0_1\") \{" \
+        "        variable_1 : \"related_pin_transition\";" \
+        "        index_1(\"1, 2, 3\");" \
+        "    \}" \
         "    power_lut_template (\"power_outputs_1\") \{" \
         "        variable_1 : \"input_transition_time\";" \
         "        variable_2 : \"total_output_net_capacitance\";" \
@@ -250,7 +356,11 @@ proc char::liberty::write {corner_name path results} {
         if {[catch {dict get $result corner name} name] || $name ne $corner_name} {
             error "$result_path holds no results of corner $corner_name"
         }
-        dict set cells [dict get $result cell] [cell $result]
+        if {[dict exists $result kind] && [dict get $result kind] eq "latch"} {
+            dict set cells [dict get $result cell] [latch_cell $result]
+        } else {
+            dict set cells [dict get $result cell] [cell $result]
+        }
     }
     set handle [open $path w]
     puts $handle [header $corner]

@@ -1,12 +1,12 @@
 Characterisation
 ================
 
-Every combinational cell is characterised on the very netlist that ``signoff extract signoff/hcg.toml CELL`` writes, with the kit's combined models (``libs.tech/combined/sky130.lib.spice``) at the five corners of the specification. The results become ``views/lib/hcg15t__CORNER.lib``, and from the tt and ss libraries the Verilog models and the datasheets are written. ``make characterise`` runs it all, and plain ``make`` includes it.
+Every cell with a function is characterised on the very netlist that ``signoff extract signoff/hcg.toml CELL`` writes, with the kit's combined models (``libs.tech/combined/sky130.lib.spice``) at the five corners of the specification. The results become ``views/lib/hcg15t__CORNER.lib``, and from the tt and ss libraries the Verilog models and the datasheets are written. ``make characterise`` runs it all, and plain ``make`` includes it.
 
 How a job runs
 --------------
 
-A job is one cell at one corner. It writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
+A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells. A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
 
 In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has 1.5 ns, half the input ramp and 20 ns per pF of load per drive to settle before the next.
 

@@ -100,7 +100,7 @@ The second review's cases were found by reading the plan and the specification. 
    * - 3
      - A hold point that passes on Q's arrival can still store the wrong value. On the kit's dlxtp_1 at tt (``latch_hold/latch_hold.sp``), D falling 1 ns before GATE closes leaves Q's arrival at 1.000 times the unconstrained 223.8 ps, but stores 0. Bisection on arrival ends at -1861.5 ps, and on the stored value at -28.0 ps (the kit's table gives -26.1 ps at the nearest slews). Held.
      - a constraint point passes only if the right value is still stored well after the closing edge; the 10 % delay test applies only where an output edge is expected, and removal requires no output change
-     - not built yet: the characterisation of the latch's constraints (``hcg:liberty:hcg_dlxtp_1/*``); the combinational cells' characteriser is built
+     - ``characterise/latch.tcl`` judges each setup and hold trial on the stored value 2 ns after GATE closes; ``tests/tcl/characterise.test`` (kit-hold-falling) refuses a hold trial whose Q arrives as if unconstrained while the wrong value is stored. Removal waits for the flip-flop
    * - 4
      - Sizing covers the 65 corners of process, supply, temperature, load and slew, but not mismatch, so a sized latch can lose its write margin to mismatch at the worst skewed corner while the locked mismatch rows sample only tt. Held by reading the plan; nothing was simulated, because there is no sized cell.
      - fixed-seed mismatch samples at each property's worst corner, with the stored-state checks, enter the cost or reject candidates, and are repeated on the extracted netlist

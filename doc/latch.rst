@@ -100,7 +100,61 @@ The fault latch_dropped_contact
 
 ``tests/faults/latch_dropped_contact.patch`` makes the placer leave out the contact cut on the nfet drain of n1 while its li1 strap and routes stay. sign-off plants it in a copy of the project, rebuilds the latch with ``make build/mag/hcg_dlxtp_1.mag`` and requires LVS to fail, which it does.
 
+Widths
+------
+
+Every transistor of the core, the write gates, the GATE and D inverters and the guard gate is 0.42 um wide, and the output inverter is 0.65 um (nfet) and 1.00 um (pfet). The write study (``studies/latch/write``) first chose wider pfets for the GATE and D inverters (0.64 um) and a wider guard gate (0.65 and 1.00 um), after the kit's dlxtp_1; with them the pfet row's runs split at every width change, and the cell grew to 34 sites and no longer routed. At the widths drawn, its ``run.sh`` writes a 1 and a 0 and reads them back at ss (1.60 V, 100 °C) and at sf and fs (1.60 V, 100 °C and -40 °C), also with every write device at the least width. At ss the latch needs an 80 ps GATE pulse and 120 ps (write 1) or 100 ps (write 0) of setup, and these margins shrink quickly as the core widens (a 0.84 um core does not write a 1 within 400 ps).
+
+Node pairs
+----------
+
+The pair study (``studies/latch/pairs``, at ss, 1.60 V, 100 °C, on schematic) strikes both drains of a pair with equal charge. 100 fC on any single node holds. With a 1 stored, the nfet drains of n0 and n2 flip the latch from 30 fC, and a node's nfet drain with its neighbour's pfet drain (n0 with n3, n2 with n1) from 17.5 fC; with a 0 stored, the mirror pairs flip from 27.5 fC and 17.5 fC. These eight pairs are the table's pair rows. The study also found 20 pairs that involve a GATE inverter's output gi, flipping from 30 to 70 fC: a strike on gi turns on its write gate's pfet, which then drives the opposite D value into the node. Three of them stand closer than 1.38 um in the latch as drawn (the nfet drains of n0 and g2, 0.61 um; n1 and g3, 0.61 um; n3 and g1, 1.10 um), and none of the 781 orders tried in tclsh keeps all 20 apart. They are a listed miss (``tests/tcl/misses.test``, ``tests/cases/topology/dlxtp_gate_pairs.tcl``) and a row in ``signoff/pending``.
+
+Characterisation
+----------------
+
+``characterise/latch.tcl`` runs the latch's job at each corner in one ngspice session. Its inputs are sources of up to four edges whose times and levels are deck parameters, so that write, hold and pulse sequences all run on the models loaded once. The D to Q arc is taken with GATE open, and the GATE to Q arc (``rising_edge``) by storing one value, moving D while GATE is low and opening GATE, for both edges of Q. Setup and hold of D against GATE falling, on GATE and D transitions of 0.01, 0.5 and 1.5 ns, are found by bisection to 0.5 ps. A trial passes only if the right value is still stored 2 ns after GATE closes and, for setup, where Q is to follow D, Q has passed 50 % within 1.1 times its unconstrained D to Q delay. The least GATE pulse is found the same way and is never narrower than the pulse's own ramp, as in the kit's tables. Leakage is the static power of every source in each of the six states of D, GATE and the stored value.
+
+On the kit's dlxtp_1 at tt, with the kit's slew thresholds and 10 ps edges, this stored-value test gives a hold of -24.4 ps for D falling, against -26.1 ps in the kit's table, and -196.3 ps for D rising, against -183.5 ps. The second case is 12.8 ps apart and stays a listed miss. A hold trial with D falling 1 ns before GATE closes, where Q arrives as if unconstrained but a 0 is stored, is refused.
+
+Figures
+-------
+
+From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of this commit's run (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - hcg_dlxtp_1
+     - the kit's dlxtp_1
+   * - D to Q rise and fall (ps)
+     - 318.7, 324.7
+     - 362.1, 243.5
+   * - GATE to Q rise and fall (ps)
+     - 280.9, 333.6
+     - 345.3, 288.5
+   * - Setup, hold (ps)
+     - 150.3, -79.0
+     - 194.8, -25.7
+   * - Least GATE pulse (ps)
+     - 88.7
+     - 194.9
+   * - Energy of a rising and a falling Q through D (fJ)
+     - 99.75
+     - 40.88
+   * - D and GATE capacitance (fF)
+     - 33.42, 12.24
+     - 1.77, 1.75
+   * - Area (um²)
+     - 60.996
+     - 15.014
+
+The latch is about as fast as the kit's but takes four times its area and 2.4 times its energy, and its D pin is 19 times as heavy as the kit's. D is the source of the write gates of n0 and n2, so the charge that moves those nodes, and the current of the ring that fights them while they flip, flow through D's pin; this reading has not been split out by simulation, and a buffer on D is a choice for the sizing issue. The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule; the stored-value test on the kit's cell is compared with its table in the section above.
+
+At ff, signoff's arcs check reads one point of the D to Q rise (23 ps, 181.3 fF) from a transient saved at a 75 ps step and finds 1088 ps against the table's 1146 ps; its own deck, measured with ``meas`` at a 1 ps step, gives 1145.9 ps. The item is a ``tool:`` row in ``signoff/pending``, and ``tests/tcl/characterise.test`` (ff-latch-point) repeats the 1 ps run in its stead.
+
 Not built yet
 -------------
 
-The latch is not characterised: its Liberty (D to Q and GATE to Q arcs, setup and hold of D against GATE falling, the least GATE pulse width), its Verilog model and its datasheet wait for the characteriser's constraint search. A constraint point must pass only if the right value is still stored 2 ns after the closing edge and, where an output edge is expected, Q arrives within 10 % of the unconstrained delay, because an arrival test alone accepts a hold of about -1.86 ns on the kit's dlxtp_1 at tt where the stored-value test gives -28 ps (the second review's case 3, ``studies/review/latch_hold``). These items stay in ``signoff/pending``.
+The latch is not sized against spread, and no strike bench runs on its extracted netlist; the three gate-input pairs above stay closer than ``node_separation``. These are rows in ``signoff/pending``.

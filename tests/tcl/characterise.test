@@ -175,6 +175,25 @@ test ff-corner-point "hcg_inv_1's rise at ff, 10 ps and 181.3 fF lies within 1 %
 
 # the constraint search
 source [file join $::root characterise latch.tcl]
+
+# stands in for the arcs check at this point, where signoff's reference is
+# read from a transient saved at a 75 ps maximum step
+test ff-latch-point "hcg_dlxtp_1's D-Q rise at ff, 23.05 ps and 181.3 fF lies within 1 % of a 1 ps step" -body {
+    set table [dict get [char::libread::cell [file join $::root build lib hcg15t__ff_n40C_1v95.lib] hcg_dlxtp_1] arcs D cell_rise]
+    set listed [char::libread::lookup $table 0.0230506 0.181284]
+    set description [char::description hcg_dlxtp_1 {D GATE} Q "D" 1]
+    set corner [char::corners::find ff_n40C_1v95]
+    set deck [file join $::scratch ff_latch.sp]
+    char::latch::write_deck $deck $description $corner [file join $::extracted hcg_dlxtp_1.spice]
+    set session [char::session::start $deck]
+    set char::options::least_step_ps 1
+    set char::options::largest_step_ps 1
+    set point [char::latch::data_point session $description [dict get $corner vdd] 0.0230506 0.181284]
+    char::session::close_session $session
+    expr {abs($listed - [dict get $point rise delay]) < 0.01 * [dict get $point rise delay]}
+} -cleanup {
+    source [file join $::root characterise options.tcl]
+} -result 1
 proc never {offset} { return 0 }
 proc always {offset} { return 1 }
 proc from {edge offset} { expr {$offset >= $edge} }

@@ -2,7 +2,7 @@
 
 hardenedcellgen builds hcg15t, a library of soft-error-hardened standard cells for SKY130 (sky130A) on a 15-track template of our own. Every cell is painted, labelled and ported by one Tcl procedure, `hcg::generate FAMILY DRIVE`, run inside Magic 8.3 with the sky130A tech file. The procedure reads the cell family's topology table, writes the CDL from that table, folds the transistors into fingers, places them in the table's column order, routes every net on li1 and met1, and writes the .mag, GDS and LEF views. The characteriser (`characterise/`, Tcl driving ngspice) then writes Liberty at five corners, a Verilog model and a datasheet for every cell from the netlists that sign-off extracts.
 
-The library holds hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1, hcg_maj3_4 and the DICE latch hcg_dlxtp_1 so far; the latch is drawn but not characterised yet. Every cell, view, study and fault that is not built yet is listed in `signoff/pending`, with its reason.
+The library holds hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1, hcg_maj3_4 and the DICE latch hcg_dlxtp_1 so far. Every cell, view, study and fault that is not built yet is listed in `signoff/pending`, with its reason.
 
 ## Building and testing
 
@@ -10,7 +10,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs both 
 
 ```
 make            # builds the library into build/: one Magic process for each cell, then the characterisation
-make characterise   # the Liberty, Verilog and datasheets alone (about 7 minutes on 8 cores)
+make characterise   # the Liberty, Verilog and datasheets alone (about 15 minutes on 8 cores, most of it the latch)
 make check      # pytest (with the tclsh tests), the rebuild of every cell from source, and signoff run
 make picture    # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
 ```
@@ -31,7 +31,7 @@ The least width of both nfet and pfet is 0.42 um. The specification allows nfets
 | --- | --- |
 | `generator/` | `hcg.tcl` (`hcg::generate`), `template.tcl` (every number of the template), `topology.tcl`, `place.tcl`, `route.tcl`, `paint.tcl`, `views.tcl` (one step each), `topology/` (one table for each cell family) |
 | `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`), `lib/` (one Liberty for each corner), `verilog/`, `datasheets/` |
-| `characterise/` | the characteriser: `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `liberty.tcl`, `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
+| `characterise/` | the characteriser: `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
 | `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `pending` (open items) |
 | `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell; `wiring.py`, the wiring capacitance of each net of an extracted netlist; `pairs.py`, the distances between the drains of a cell's sensitive node pairs on its GDS |
 | `tests/` | pytest cases, and in `tests/tcl/` the tclsh tests of the placer and router; inputs that we write are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |

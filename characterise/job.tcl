@@ -10,33 +10,44 @@ source [file join $char::root characterise corners.tcl]
 
 # The deck of one job: the cell, its supplies, a source on every input whose
 # two levels and edge times are parameters, and a load on the output
-proc char::write_deck {path description corner netlist} {
+# A deck of one cell at one corner: the kit's models, the extracted
+# netlist, the supplies, a load on the output, and the caller's parameter
+# lines and input sources
+proc char::frame_deck {path title description corner netlist parameters sources} {
     set cell [dict get $description cell]
     set ports [subckt_ports $netlist $cell]
     set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set vdd [dict get $corner vdd]
     set handle [open $path w]
-    puts $handle "* characterisation of $cell at [dict get $corner name]"
+    puts $handle "* $title of $cell at [dict get $corner name]"
     puts $handle ".lib \"$pdk\" [dict get $corner process]"
     puts $handle ".include \"[file normalize $netlist]\""
-    puts $handle ".param vdd=$vdd tempc=[dict get $corner temp] cload=1f ramp=0.1n t1=0.1n t2=2n"
-    foreach pin [dict get $description inputs] {
-        puts $handle ".param [string tolower $pin]_lo=0 [string tolower $pin]_hi=0"
+    foreach line $parameters {
+        puts $handle $line
     }
     puts $handle ".option temp={tempc} $char::options::spice_options"
     puts $handle "VPWR VPWR 0 {vdd}"
     puts $handle "VPB VPB 0 {vdd}"
     puts $handle "VGND VGND 0 0"
     puts $handle "VNB VNB 0 0"
-    foreach pin [dict get $description inputs] {
-        set lo "{[string tolower $pin]_lo}"
-        set hi "{[string tolower $pin]_hi}"
-        puts $handle "V$pin $pin 0 pwl(0 $lo {t1} $lo {t1+ramp} $hi {t2} $hi {t2+ramp} $lo)"
+    foreach line $sources {
+        puts $handle $line
     }
     puts $handle "CL [dict get $description output] 0 {cload}"
     puts $handle "X1 $ports $cell"
     puts $handle ".end"
     close $handle
+}
+
+proc char::write_deck {path description corner netlist} {
+    set parameters [list ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f ramp=0.1n t1=0.1n t2=2n"]
+    set sources {}
+    foreach pin [dict get $description inputs] {
+        set lo "{[string tolower $pin]_lo}"
+        set hi "{[string tolower $pin]_hi}"
+        lappend parameters ".param [string tolower $pin]_lo=0 [string tolower $pin]_hi=0"
+        lappend sources "V$pin $pin 0 pwl(0 $lo {t1} $lo {t1+ramp} $hi {t2} $hi {t2+ramp} $lo)"
+    }
+    frame_deck $path characterisation $description $corner $netlist $parameters $sources
 }
 
 # Parameters that hold every input at the levels of a state

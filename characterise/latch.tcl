@@ -31,43 +31,24 @@ namespace eval char::latch {
 
 proc char::latch::write_deck {path description corner netlist} {
     variable edges
-    set cell [dict get $description cell]
-    set ports [char::subckt_ports $netlist $cell]
-    set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set handle [open $path w]
-    puts $handle "* latch characterisation of $cell at [dict get $corner name]"
-    puts $handle ".lib \"$pdk\" [dict get $corner process]"
-    puts $handle ".include \"[file normalize $netlist]\""
-    puts $handle ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f"
+    set parameters [list ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f"]
+    set sources {}
     foreach pin [dict get $description inputs] {
         set name [string tolower $pin]
         set line ".param ${name}_ramp=0.1n"
+        set points "0 {${name}_l0}"
         for {set edge 0} {$edge <= $edges} {incr edge} {
             append line " ${name}_l$edge=0"
             if {$edge > 0} {
                 append line " ${name}_t$edge=[expr {10 * $edge}]n"
+                set previous [expr {$edge - 1}]
+                append points " {${name}_t$edge} {${name}_l$previous} {${name}_t$edge+${name}_ramp} {${name}_l$edge}"
             }
         }
-        puts $handle $line
+        lappend parameters $line
+        lappend sources "V$pin $pin 0 pwl($points)"
     }
-    puts $handle ".option temp={tempc} $char::options::spice_options"
-    puts $handle "VPWR VPWR 0 {vdd}"
-    puts $handle "VPB VPB 0 {vdd}"
-    puts $handle "VGND VGND 0 0"
-    puts $handle "VNB VNB 0 0"
-    foreach pin [dict get $description inputs] {
-        set name [string tolower $pin]
-        set points "0 {${name}_l0}"
-        for {set edge 1} {$edge <= $edges} {incr edge} {
-            set previous [expr {$edge - 1}]
-            append points " {${name}_t$edge} {${name}_l$previous} {${name}_t$edge+${name}_ramp} {${name}_l$edge}"
-        }
-        puts $handle "V$pin $pin 0 pwl($points)"
-    }
-    puts $handle "CL [dict get $description output] 0 {cload}"
-    puts $handle "X1 $ports $cell"
-    puts $handle ".end"
-    close $handle
+    char::frame_deck $path "latch characterisation" $description $corner $netlist $parameters $sources
 }
 
 # Parameters of one input's waveform: a start level and up to four edges,

@@ -39,7 +39,7 @@ First review
      - the core library needs about 170 CPU minutes, which 2 cores cannot finish in 60 minutes
      - high
      - one strike deck for every DICE cell, a stage budget with measured figures, and a time line for every stage
-     - ``.ci/run`` prints each stage's time, recorded in ``doc/budget.rst``; the characterisation and strike stages are not built yet
+     - ``.ci/run`` prints each stage's time, recorded in ``doc/budget.rst``; the strike stage is not built yet
    * - R5
      - 49 copies of a cell in one transient take 0.7 GB and up to 35 s
      - high
@@ -135,7 +135,7 @@ These are the findings on the plan's changed parts (R12 to R16).
      - equal charge on the nfet drain of n0 and the pfet drain of n3 flips the schematic latch at 18 fC, and at the widest fingers these drains stand 1.13 um apart across the gap
      - medium
      - pair rows name each sensitive drain pair with its device type, and ``node_separation`` (1.38 um) is measured edge to edge in the plane, across the gap too
-     - ``tests/tcl/place.test``: a cross-row pair at exactly 1.38 um is accepted and one at 1.375 um is refused by the placer; the latch trial table places with its eight pair rows and passes the drawn checks. Not built yet: the layout test on the built latch and the pair deck's figures
+     - ``tests/tcl/place.test``: a cross-row pair at exactly 1.38 um is accepted and one at 1.375 um is refused by the placer; the latch trial table places with its eight pair rows and passes the drawn checks; ``tests/test_pairs.py`` measures every pair of the built hcg_dlxtp_1 on its GDS and refuses a layout one grid step closer; the pair study's figures are in ``doc/latch.rst``
    * - R14
      - with a 1.90 um pfet finger beside a 1.60 um nfet, a gate contact's li1 cannot reach track 5 or 8 without passing the neighbouring drain's li1 under li.3
      - medium

@@ -10,7 +10,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs both 
 
 ```
 make            # builds the library into build/: one Magic process for each cell, then the characterisation
-make characterise   # the Liberty, Verilog and datasheets alone (about 15 minutes on 8 cores, most of it the latch)
+make characterise   # the Liberty, Verilog and datasheets alone (23 minutes on 8 cores in CI, most of it the latch)
 make check      # pytest (with the tclsh tests), the rebuild of every cell from source, and signoff run
 make picture    # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
 ```

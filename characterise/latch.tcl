@@ -163,10 +163,10 @@ proc char::latch::search {label lowest highest test} {
     set passes_high [uplevel 1 [list {*}$test $highest]]
     set passes_low [uplevel 1 [list {*}$test $lowest]]
     if {!$passes_high} {
-        error "$label: the bracket holds no pass (fails at [format %.4f $highest] ns)"
+        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no pass (fails at [format %.4f $highest] ns)"
     }
     if {$passes_low} {
-        error "$label: the bracket holds no fail (passes at [format %.4f $lowest] ns)"
+        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no fail (passes at [format %.4f $lowest] ns)"
     }
     while {$highest - $lowest > $resolution} {
         set middle [expr {($lowest + $highest) / 2.0}]
@@ -278,21 +278,20 @@ proc char::latch::leakage {sessionName description vdd} {
         set sequence [dict create gate_start 1 gate_edges $gate_edges data_start $stored data_edges $data_edges]
         set parameters [trial $description $vdd 0.01 0.01 $sequence]
         set sources [dict create vpwr $vdd vpb $vdd vd [expr {$data * $vdd}] vgate [expr {$gate * $vdd}]]
-        set commands {}
+        set commands [list "meas tran q find v(Q) at=5.9n"]
         dict for {source volts} $sources {
             lappend commands "meas tran leak_$source find i($source) at=5.9n"
         }
         set values [run session "leakage" $parameters 6.0 $commands 5]
+        if {[level [dict get $values q] $vdd] ne $stored} {
+            error "[dict get $description cell]: the state D=$data GATE=$gate Q=$stored was not reached"
+        }
         set power 0.0
         dict for {source volts} $sources {
             if {![dict exists $values leak_$source]} {
                 error "[dict get $description cell]: the leakage of D=$data GATE=$gate Q=$stored was not measured"
             }
             set power [expr {$power - $volts * [dict get $values leak_$source]}]
-        }
-        set check [run session "leakage state" $parameters 6.0 [list "meas tran q find v(Q) at=5.9n"] 5]
-        if {[level [dict get $check q] $vdd] ne $stored} {
-            error "[dict get $description cell]: the state D=$data GATE=$gate Q=$stored was not reached"
         }
         dict set result [list D $data GATE $gate Q $stored] [expr {abs($power) * 1e9}]
     }
@@ -341,7 +340,11 @@ proc char::latch::job {cell corner_name netlist result_path} {
                     set test [list constraint_trial session $description $vdd $kind $value $gate_slew $data_slew $reference $load]
                     set found ""
                     if {$last ne ""} {
-                        catch {set found [search $label [expr {$last - $near}] [expr {$last + $near}] $test]}
+                        # only a narrow bracket without both ends falls back;
+                        # any other error stops the job
+                        try {
+                            set found [search $label [expr {$last - $near}] [expr {$last + $near}] $test]
+                        } trap {HCG BRACKET} {} {}
                     }
                     if {$found eq ""} {
                         set wide [expr {$reach + [char::options::ramp $gate_slew] + [char::options::ramp $data_slew]}]

@@ -203,6 +203,12 @@ test search-no-pass "a bracket that holds no pass is a failed search" -body {
 test search-no-fail "a bracket that holds no fail is a failed search" -body {
     refusal {char::latch::search "probe" -1.0 1.0 always}
 } -result {probe: the bracket holds no fail (passes at -1.0000 ns)}
+test search-bracket-code "a failed bracket carries its own error code, and a failing trial's error passes through unchanged" -body {
+    catch {char::latch::search "probe" -1.0 1.0 never} message options
+    set bracket [dict get $options -errorcode]
+    catch {char::latch::search "probe" -1.0 1.0 {error "simulator stopped"}} message options
+    list $bracket $message [expr {[dict get $options -errorcode] ne {HCG BRACKET}}]
+} -result {{HCG BRACKET} {simulator stopped} 1}
 test search-threshold "a search finds a threshold to 0.5 ps, from above" -body {
     set found [char::latch::search "probe" -1.0 1.0 {from 0.1234}]
     list [expr {$found >= 0.1234}] [expr {$found - 0.1234 <= 0.0005}]

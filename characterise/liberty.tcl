@@ -100,6 +100,42 @@ proc char::liberty::pg_pins {} {
         "        \}"] "\n"]
 }
 
+# Leakage of each state, the area and the mean leakage of a cell
+proc char::liberty::leakage_lines {cell leakage} {
+    set lines {}
+    set total 0.0
+    dict for {state value} $leakage {
+        lappend lines "        leakage_power () \{" "            value : [number $value];" \
+            "            when : \"[when $state]\";" "        \}"
+        set total [expr {$total + $value}]
+    }
+    lappend lines "        area : [number [area $cell]];" \
+        "        cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];"
+    return $lines
+}
+
+# One internal_power group of the output, from a pin's fall and rise energies
+proc char::liberty::power_lines {pin slews loads fall rise} {
+    return [list "            internal_power () \{" \
+        [table 16 fall_power power_outputs_1 $slews $loads $fall] \
+        "                related_pin : \"$pin\";" \
+        [table 16 rise_power power_outputs_1 $slews $loads $rise] \
+        "            \}"]
+}
+
+# One timing group of the output, from a pin's tables of delay and slew
+proc char::liberty::timing_lines {pin sense type slews loads fall_delay rise_delay fall_slew rise_slew} {
+    return [list "            timing () \{" \
+        [table 16 cell_fall del_1_7_7 $slews $loads $fall_delay] \
+        [table 16 cell_rise del_1_7_7 $slews $loads $rise_delay] \
+        [table 16 fall_transition del_1_7_7 $slews $loads $fall_slew] \
+        "                related_pin : \"$pin\";" \
+        [table 16 rise_transition del_1_7_7 $slews $loads $rise_slew] \
+        "                timing_sense : \"$sense\";" \
+        "                timing_type : \"$type\";" \
+        "            \}"]
+}
+
 proc char::liberty::cell {result} {
     set description [dict get $result description]
     set cell [dict get $description cell]
@@ -108,17 +144,7 @@ proc char::liberty::cell {result} {
     set tables [dict get $result tables]
     set output [dict get $description output]
     set lines [list "    cell (\"$cell\") \{"]
-
-    set leakage [dict get $result leakage]
-    set total 0.0
-    dict for {state value} $leakage {
-        lappend lines "        leakage_power () \{" "            value : [number $value];" \
-            "            when : \"[when $state]\";" "        \}"
-        set total [expr {$total + $value}]
-    }
-    lappend lines "        area : [number [area $cell]];" \
-        "        cell_leakage_power : [number [expr {$total / [dict size $leakage]}]];" \
-        [pg_pins]
+    lappend lines {*}[leakage_lines $cell [dict get $result leakage]] [pg_pins]
 
     # inputs: capacitance as charge over swing, on one slew and the least load
     set at [expr {$char::options::capacitance_slew * [llength $loads]}]
@@ -147,11 +173,7 @@ proc char::liberty::cell {result} {
         "            direction : \"output\";" \
         "            function : \"([dict get $description function])\";"
     foreach pin [dict get $description inputs] {
-        lappend lines "            internal_power () \{" \
-            [table 16 fall_power power_outputs_1 $slews $loads [worst $tables $pin fall energy]] \
-            "                related_pin : \"$pin\";" \
-            [table 16 rise_power power_outputs_1 $slews $loads [worst $tables $pin rise energy]] \
-            "            \}"
+        lappend lines {*}[power_lines $pin $slews $loads [worst $tables $pin fall energy] [worst $tables $pin rise energy]]
     }
     lappend lines "            max_capacitance : [number [lindex $loads end]];" \
         "            related_ground_pin : \"VGND\";" \
@@ -163,15 +185,9 @@ proc char::liberty::cell {result} {
         if {[llength $senses] != 1} {
             error "$cell: pin $pin is not unate ($senses)"
         }
-        lappend lines "            timing () \{" \
-            [table 16 cell_fall del_1_7_7 $slews $loads [worst $tables $pin fall delay]] \
-            [table 16 cell_rise del_1_7_7 $slews $loads [worst $tables $pin rise delay]] \
-            [table 16 fall_transition del_1_7_7 $slews $loads [worst $tables $pin fall slew]] \
-            "                related_pin : \"$pin\";" \
-            [table 16 rise_transition del_1_7_7 $slews $loads [worst $tables $pin rise slew]] \
-            "                timing_sense : \"[lindex $senses 0]\";" \
-            "                timing_type : \"combinational\";" \
-            "            \}"
+        lappend lines {*}[timing_lines $pin [lindex $senses 0] combinational $slews $loads \
+            [worst $tables $pin fall delay] [worst $tables $pin rise delay] \
+            [worst $tables $pin fall slew] [worst $tables $pin rise slew]]
     }
     lappend lines "        \}" "    \}"
     return [join $lines "\n"]
@@ -185,14 +201,7 @@ proc char::liberty::latch_cell {result} {
     set loads [dict get $result loads]
     set grid [dict get $result constraint_slews]
     set lines [list "    cell (\"$cell\") \{"]
-    set total 0.0
-    dict for {state value} [dict get $result leakage] {
-        lappend lines "        leakage_power () \{" "            value : [number $value];" \
-            "            when : \"[when $state]\";" "        \}"
-        set total [expr {$total + $value}]
-    }
-    lappend lines "        area : [number [area $cell]];" \
-        "        cell_leakage_power : [number [expr {$total / [dict size [dict get $result leakage]]}]];" \
+    lappend lines {*}[leakage_lines $cell [dict get $result leakage]] \
         "        latch (\"IQ\",\"IQ_N\") \{" "            data_in : \"D\";" "            enable : \"GATE\";" "        \}" \
         [pg_pins]
 
@@ -237,26 +246,17 @@ proc char::liberty::latch_cell {result} {
     lappend lines "        pin (\"Q\") \{" "            direction : \"output\";" "            function : \"IQ\";"
     foreach pin {GATE D} {
         set points [dict get $result arcs $pin]
-        lappend lines "            internal_power () \{" \
-            [table 16 fall_power power_outputs_1 $slews $loads [lmap point $points {dict get $point fall energy}]] \
-            "                related_pin : \"$pin\";" \
-            [table 16 rise_power power_outputs_1 $slews $loads [lmap point $points {dict get $point rise energy}]] \
-            "            \}"
+        lappend lines {*}[power_lines $pin $slews $loads \
+            [lmap point $points {dict get $point fall energy}] [lmap point $points {dict get $point rise energy}]]
     }
     lappend lines "            max_capacitance : [number [lindex $loads end]];" \
         "            related_ground_pin : \"VGND\";" \
         "            related_power_pin : \"VPWR\";"
     foreach pin {D GATE} sense {positive_unate non_unate} type {combinational rising_edge} {
         set points [dict get $result arcs $pin]
-        lappend lines "            timing () \{" \
-            [table 16 cell_fall del_1_7_7 $slews $loads [lmap point $points {dict get $point fall delay}]] \
-            [table 16 cell_rise del_1_7_7 $slews $loads [lmap point $points {dict get $point rise delay}]] \
-            [table 16 fall_transition del_1_7_7 $slews $loads [lmap point $points {dict get $point fall slew}]] \
-            "                related_pin : \"$pin\";" \
-            [table 16 rise_transition del_1_7_7 $slews $loads [lmap point $points {dict get $point rise slew}]] \
-            "                timing_sense : \"$sense\";" \
-            "                timing_type : \"$type\";" \
-            "            \}"
+        lappend lines {*}[timing_lines $pin $sense $type $slews $loads \
+            [lmap point $points {dict get $point fall delay}] [lmap point $points {dict get $point rise delay}] \
+            [lmap point $points {dict get $point fall slew}] [lmap point $points {dict get $point rise slew}]]
     }
     lappend lines "        \}" "    \}"
     return [join $lines "\n"]

@@ -171,9 +171,7 @@ proc char::libread::lookup {table slew load} {
     set loads [dict get $table loads]
     lassign [bracket $slews $slew] i1 i2 fs
     if {[llength $loads] == 1} {
-        set loads [list [lindex $loads 0] [lindex $loads 0]]
         set values [dict get $table values]
-        lassign [bracket $slews $slew] i1 i2 fs
         return [expr {[lindex $values $i1] + ([lindex $values $i2] - [lindex $values $i1]) * $fs}]
     }
     lassign [bracket $loads $load] j1 j2 fl

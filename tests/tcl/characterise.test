@@ -118,6 +118,30 @@ test libread-interpolation "a value between table points is interpolated, and ed
     list [char::libread::lookup $table 0.15 0.015] [char::libread::lookup $table 0.3 0.01]
 } -result {2.5 5.0}
 
+# a latch's datasheet figures: setup and hold are the larger of D rising
+# and D falling, whichever edge holds it
+proc flat {value} { dict create slews {0.01 1.0} loads {0.001 1.0} values [list $value $value $value $value] }
+proc latch_tables {setup_rise setup_fall hold_rise hold_fall} {
+    set tables [dict create]
+    foreach pin {D GATE} {
+        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict set tables arcs $pin $name [flat 0.1]
+        }
+    }
+    dict set tables constraints D setup_falling rise_constraint [flat $setup_rise]
+    dict set tables constraints D setup_falling fall_constraint [flat $setup_fall]
+    dict set tables constraints D hold_falling rise_constraint [flat $hold_rise]
+    dict set tables constraints D hold_falling fall_constraint [flat $hold_fall]
+    dict set tables constraints GATE min_pulse_width rise_constraint [dict create slews {0.01 1.0} loads {0} values {0.08 0.08}]
+    return $tables
+}
+test latch-figures-larger "setup and hold take the larger of D rising and falling in either order, and the pulse its own table" -body {
+    source [file join $::root characterise views.tcl]
+    set first [char::views::latch_figures [latch_tables 0.15 0.12 -0.08 -0.03] 0.02 0.01]
+    set second [char::views::latch_figures [latch_tables 0.12 0.15 -0.03 -0.08] 0.02 0.01]
+    lmap figures [list $first $second] {list [dict get $figures setup] [dict get $figures hold] [dict get $figures width]}
+} -result {{0.15 -0.03 0.08} {0.15 -0.03 0.08}}
+
 # one table point of each family against a 1 ps step
 proc family_point {cell step} {
     set description [char::describe $cell]

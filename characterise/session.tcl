@@ -1,4 +1,5 @@
-# ngspice sessions in pipe mode, one thread each.
+# ngspice sessions in pipe mode, one thread each, started with the kit's own
+# initialisation and no user's or local .spiceinit.
 #
 # A session loads its deck once (the models take seconds) and then runs many
 # points. Three hazards of pipe mode are handled here and nowhere else: every
@@ -8,6 +9,8 @@
 # the session, because later `alterparam` commands in a failed session are
 # ignored; and the temperature is a deck parameter, since an `option temp`
 # sent before `reset` is undone.
+
+source [file join [file dirname [file normalize [info script]]] spiceinit.tcl]
 
 namespace eval char::session {
     variable marker __hcg_done__
@@ -19,14 +22,15 @@ proc char::session::start {deck} {
     if {![file readable $deck]} {
         error "no deck at $deck"
     }
+    set init [char::spiceinit::lines]
     set folder [file dirname [file normalize $deck]]
     set here [pwd]
     cd $folder
-    set channel [open "|ngspice -p 2>@1" r+]
+    set channel [open "|ngspice -n -p 2>@1" r+]
     cd $here
     fconfigure $channel -buffering line -blocking 0
     set session [dict create channel $channel deck [file normalize $deck] folder $folder serial 0]
-    set result [send $session [list "set num_threads=1" "set noaskquit" "source [file tail $deck]"]]
+    set result [send $session [concat $init [list "set noaskquit" "source [file tail $deck]"]]]
     if {[dict get $result status] ne "ok"} {
         close_session $session
         error "ngspice cannot load [file tail $deck]: [join [dict get $result errors] {; }]"

@@ -1,6 +1,6 @@
 # Sourced by the run.sh of each latch study, after it sets $here: checks
-# for the kit's models and ngspice, makes a scratch folder with the study's
-# .spiceinit, and defines run_deck.
+# for the kit's models and ngspice, makes a scratch folder whose .spiceinit
+# holds the kit's start-up, and defines run_deck.
 library="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice"
 if [ ! -f "$library" ]; then
     echo "missing model library $library" >&2
@@ -8,10 +8,15 @@ if [ ! -f "$library" ]; then
 fi
 command -v ngspice >/dev/null || { echo "ngspice not found" >&2; exit 1; }
 
-# ngspice writes bsim4v5.out into its working folder, so it runs in a scratch folder.
+# ngspice reads .spiceinit from its working folder and writes bsim4v5.out
+# there, so it runs in a scratch folder.
+root=$(cd "$here/../../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-cp "$here/.spiceinit" "$work/"
+if ! tclsh "$root/characterise/spiceinit.tcl" "$work"; then
+    echo "could not write the kit's ngspice start-up into $work/.spiceinit" >&2
+    exit 1
+fi
 status=0
 
 # run_deck DECK PREFIX runs $here/DECK.sp into $work/DECK.log, sets status=1

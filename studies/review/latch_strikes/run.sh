@@ -1,11 +1,21 @@
 #!/bin/sh
 # Run every strike deck and print its figures as "name = value" lines.
 set -eu
-cd "$(dirname "$0")"
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../../.." && pwd)
+
+# ngspice reads .spiceinit from its working folder and writes bsim4v5.out
+# there, so it runs in a scratch folder.
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+if ! tclsh "$root/characterise/spiceinit.tcl" "$work"; then
+    echo "could not write the kit's ngspice start-up into $work/.spiceinit" >&2
+    exit 1
+fi
 
 status=0
 for deck in case1_shared_gate case1_split_gate case1_sensitivity case5_dual_node; do
-    log=$(ngspice -b "$deck.sp" 2>&1) || status=1
+    log=$(cd "$work" && ngspice -b "$here/$deck.sp" 2>&1) || status=1
 
     # ngspice keeps going after a failed measurement, so errors are caught from the log.
     if printf '%s\n' "$log" | grep -q '^Error'; then
@@ -17,6 +27,4 @@ for deck in case1_shared_gate case1_split_gate case1_sensitivity case5_dual_node
     printf '%s\n' "$log" | awk '/^case[0-9]_[A-Za-z0-9_]+ = / { printf "%s = %.4g\n", $1, $3 }'
 done
 
-# The BSIM4 parameter check writes its warnings to this file in the working directory.
-rm -f bsim4v5.out
 exit $status

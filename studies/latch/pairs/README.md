@@ -40,11 +40,11 @@ The search has three steps for each stored value:
 2. Each of the 28 pairs of sites is struck with 100 fC on each drain.
 3. A pair that flipped at 100 fC is struck again from 5 fC upwards in 5 fC steps until it flips, and then once halfway between that charge and the step below.
 
-A pair that holds at 100 fC is not laddered, so its largest held charge is 100 fC. The transient has a 5 ps maximum step, and `.spiceinit` sets one thread and a fixed seed.
+A pair that holds at 100 fC is not laddered, so its largest held charge is 100 fC. The transient has a 5 ps maximum step. ngspice starts from the `.spiceinit` of its run folder, which `characterise/spiceinit.tcl` writes with the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed.
 
 ## Running
 
-Run `studies/latch/pairs/run.sh` from any folder. It needs `ngspice` on the path and `PDK_ROOT` set, and it takes about 2 minutes. ngspice runs in a scratch folder, so nothing is written into the repository. The script prints a `name = value` line for every run (for example `store1_n0_nfet_n2_nfet_25fC_held = 1`) and the result of each pair (`store1_n0_nfet_n2_nfet_least_flip_fC = 30`). It exits non-zero when an ngspice run or a measurement fails, when a figure is not a number, when a stored value is not in place before the strike, or when a single site flips the latch at 100 fC.
+Run `studies/latch/pairs/run.sh` from any folder. It needs `ngspice` and `tclsh` on the path and `PDK_ROOT` set, and it takes about 2 minutes. ngspice runs in a scratch folder, so nothing is written into the repository. The script prints a `name = value` line for every run (for example `store1_n0_nfet_n2_nfet_25fC_held = 1`) and the result of each pair (`store1_n0_nfet_n2_nfet_least_flip_fC = 30`). It exits non-zero when the run folder's `.spiceinit` cannot be written, when an ngspice run or a measurement fails, when a figure is not a number, when a stored value is not in place before the strike, or when a single site flips the latch at 100 fC.
 
 ## Results
 

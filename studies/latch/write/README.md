@@ -69,7 +69,7 @@ We started from the kit's `sky130_fd_sc_hd__dlxtp_1`, which has a counterpart fo
 
 ## Testbench
 
-D and GATE are ideal sources with 50 ps edges, and every time below is taken at the middle of an edge. Q drives 5 fF. The supply is 1.60 V and the models are the `ss`, `sf` and `fs` sections of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. The transient has a 5 ps maximum step, and `.spiceinit` sets one thread and a fixed seed.
+D and GATE are ideal sources with 50 ps edges, and every time below is taken at the middle of an edge. Q drives 5 fF. The supply is 1.60 V and the models are the `ss`, `sf` and `fs` sections of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. The transient has a 5 ps maximum step. Each ngspice run starts from the `.spiceinit` of its run folder, which `characterise/spiceinit.tcl` writes with the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed.
 
 The read-back decks (`readback_*.sp`, all through `readback_bench.spice`) write a 1 and then a 0, each against the value already stored. D always changes to the opposite value 200 ps after GATE falls.
 
@@ -99,7 +99,7 @@ Both searches are repeated with the core at 0.42, 0.64 and 0.84 um (MPi and MNi 
 
 ## Running
 
-Run `studies/latch/write/run.sh` from any folder. It needs `ngspice` on the path and `PDK_ROOT` set, and it takes about 2 minutes. Each ngspice run happens in a scratch folder, so nothing is written into the repository. The script prints `name = value` lines, each name prefixed with its deck. It exits non-zero when an ngspice run or a measurement fails, when a figure is not a number, or when the widths in `../widths.spice` do not write both values at one of the five read-back corners.
+Run `studies/latch/write/run.sh` from any folder. It needs `ngspice` and `tclsh` on the path and `PDK_ROOT` set, and it takes about 2 minutes. Each ngspice run happens in a scratch folder, so nothing is written into the repository. The script prints `name = value` lines, each name prefixed with its deck. It exits non-zero when the run folder's `.spiceinit` cannot be written, when an ngspice run or a measurement fails, when a figure is not a number, or when the widths in `../widths.spice` do not write both values at one of the five read-back corners.
 
 ## Results
 

@@ -14,7 +14,7 @@ The planned characteriser finds the hold time of D to GATE by bisection, and a p
 | Load | 5 fF on Q |
 | Sequence | GATE high 0.2 to 0.8 ns with D low, D rises at 1.2 ns, GATE high 2 to 4 ns, Q read at 7 ns |
 | Transient | `tran 1p 7.05n 0 1p` |
-| Simulator | ngspice 45 in batch mode, one thread (`set num_threads=1` in a `.spiceinit` written by `run.sh`) |
+| Simulator | ngspice 45 in batch mode, in a scratch folder whose `.spiceinit` (written by `characterise/spiceinit.tcl`) holds the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed |
 
 The unconstrained delay is GATE rising to Q rising with D held high, and Q's arrival is measured at 50 % of VDD. The deck bisects h for three pass criteria:
 

@@ -28,7 +28,7 @@ Every device is a `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` with L 
 
 ## Bench
 
-All runs use the ss models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at 1.60 V and 100 C, including case 5. GATE is high until 1.00 ns and falls by 1.05 ns. D rises at 0.30 ns, so the stored 1 is written by the latch itself. In case 1, D falls at 1.50 ns. In case 5, D stays high. The strike starts at 2.00 ns and node voltages are read at 5.00 ns. The transient uses a 1 ps step and a 1 ps maximum step, and `.spiceinit` sets one thread and a fixed seed. Two runs of `run.sh` gave identical output.
+All runs use the ss models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at 1.60 V and 100 C, including case 5. GATE is high until 1.00 ns and falls by 1.05 ns. D rises at 0.30 ns, so the stored 1 is written by the latch itself. In case 1, D falls at 1.50 ns. In case 5, D stays high. The strike starts at 2.00 ns and node voltages are read at 5.00 ns. The transient uses a 1 ps step and a 1 ps maximum step. `run.sh` runs ngspice in a scratch folder, so nothing is written into this one. The scratch folder's `.spiceinit` is written by `characterise/spiceinit.tcl` and holds the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed. Two runs of `run.sh` gave identical output.
 
 The strike is a B-source current I0 (exp(-t/500 ps) - exp(-t/20 ps)) with I0 = Q / 480 ps, drawn from the struck node to VGND because every struck node is high. For 100 fC, `case1_shared_gate.sp` measures a peak of 174.9 uA and 99.74 fC collected by 5.00 ns.
 

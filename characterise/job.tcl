@@ -8,8 +8,6 @@ source [file join $char::root characterise options.tcl]
 source [file join $char::root characterise session.tcl]
 source [file join $char::root characterise corners.tcl]
 
-# The deck of one job: the cell, its supplies, a source on every input whose
-# two levels and edge times are parameters, and a load on the output
 # A deck of one cell at one corner: the kit's models, the extracted
 # netlist, the supplies, a load on the output, and the caller's parameter
 # lines and input sources
@@ -61,10 +59,11 @@ proc char::static_levels {state vdd} {
     return $parameters
 }
 
-# Leakage of every input state, in nW: the static power of every source,
-# the inputs and the bodies' supply included, since at a few pW the body
-# and gate currents are as large as the supply's own
-proc char::leakage {sessionName description vdd} {
+# Operating point of every input state: its leakage in nW, the static power
+# of every source (the inputs and the bodies' supply included, since at a
+# few pW the body and gate currents are as large as the supply's own), and
+# the supply's own current, at which an energy window may close
+proc char::operating_points {sessionName description vdd} {
     upvar 1 $sessionName session
     set result [dict create]
     foreach state [input_states [dict get $description inputs]] {
@@ -82,62 +81,193 @@ proc char::leakage {sessionName description vdd} {
             }
             set power [expr {$power - $volts * [dict get $values i($source)]}]
         }
-        dict set result $state [expr {abs($power) * 1e9}]
+        dict set result $state [dict create leakage [expr {abs($power) * 1e9}] supply [dict get $values i(vpwr)]]
     }
     return $result
 }
 
+# The input state of an arc's side state with its pin at level, with the
+# pins in the order of input_states
+proc char::arc_state {description arc level} {
+    set state [dict create]
+    foreach pin [dict get $description inputs] {
+        dict set state $pin [expr {$pin eq [dict get $arc pin] ? $level : [dict get $arc side $pin]}]
+    }
+    return $state
+}
+
+# One transient, returning its measured values. ngspice now and then stops
+# at a breakpoint with "timestep too small"; the same run with a slightly
+# smaller or larger largest step goes through.
+proc char::transient {sessionName label parameters stop commands {step 1}} {
+    upvar 1 $sessionName session
+    foreach scale {1.0 0.9 1.1} {
+        set largest [format %.3f [expr {$step * $scale}]]
+        set all [concat [list "tran ${largest}p [format %.4f $stop]n 0 ${largest}p"] $commands]
+        lassign [session::point $session $parameters $all] session outcome
+        if {[dict get $outcome status] eq "ok" || ![string match -nocase "*timestep too small*" [join [dict get $outcome lines]]]} {
+            break
+        }
+    }
+    if {[dict get $outcome status] ne "ok"} {
+        error "$label: [join [dict get $outcome errors] {; }]"
+    }
+    return [session::values [dict get $outcome lines]]
+}
+
+# First settle times of a point's two windows, in ns after each input ramp:
+# the estimate of the options, or 1.25 times the longest that the
+# neighbouring points needed, whichever is longer
+proc char::settle_guess {load drive needed} {
+    set guesses {}
+    foreach edge {0 1} {
+        set guess [options::settle $load $drive]
+        foreach need $needed {
+            set guess [expr {max($guess, 1.25 * [lindex $need $edge] + 0.1)}]
+        }
+        lappend guesses $guess
+    }
+    return $guesses
+}
+
+# Commands that find, for each window {from to from to} in ns, the last time
+# (late_1, late_2, in s) at which the supply current lies more than
+# settle_current from rests or the output more than settle_rail of the
+# supply from rails, each a list of two
+proc char::window_checks {output vdd windows rests rails} {
+    set commands {}
+    set current $options::settle_current
+    set voltage [expr {$options::settle_rail * $vdd}]
+    foreach edge {1 2} {from to} $windows rest $rests rail $rails {
+        lappend commands "let late_$edge = vecmax(time * ((abs(i(vpwr) - ($rest)) gt $current) | (abs(v($output) - ($rail)) gt $voltage)) * (time ge ${from}e-9) * (time le ${to}e-9))" \
+            "print late_$edge"
+    }
+    return $commands
+}
+
+# From the measured late times: the settle time that each window needed
+# after the end of its input ramp (starts, in ns), and the settle times to
+# run with next. A window closed if it met both bounds for at least
+# settle_guard_ns before its end; one that did not is doubled, and past
+# longest_settle_ns the point fails.
+proc char::window_verdict {values windows starts settles label} {
+    set needs {}
+    set next {}
+    foreach edge {1 2} {from to} $windows start $starts settle $settles {
+        if {![dict exists $values late_$edge] || ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} [dict get $values late_$edge]]} {
+            error "$label: window $edge was not checked"
+        }
+        set late [expr {[dict get $values late_$edge] * 1e9}]
+        lappend needs [expr {max(0.0, $late - $start)}]
+        if {$late > $to - $options::settle_guard_ns} {
+            set settle [expr {2 * $settle}]
+            if {$settle > $options::longest_settle_ns} {
+                error "$label: window $edge does not close within $options::longest_settle_ns ns of its input ramp"
+            }
+        }
+        lappend next $settle
+    }
+    return [list $needs $next]
+}
+
+# Both output edges of one point, each in an energy window that closes only
+# once the output is within settle_rail of its rail and the supply current
+# within settle_current of the operating point of the new input state. The
+# next input edge starts after that, so a window that has not closed is made
+# longer and the point run again.
+#
+# layout is a command prefix that takes the two settle times and returns
+# the transient's parameters, stop, windows {from to from to}, the input's
+# charge windows, and the ends of the two input ramps (starts), all in ns.
+# Returns the figures of edge_figures, with the lengths of the two windows
+# and the settle time that each needed after its input ramp.
+proc char::settled_edges {sessionName label layout pin output vdd load first triggers rests settles} {
+    upvar 1 $sessionName session
+    set rails [list [expr {$first eq "rise" ? $vdd : 0}] [expr {$first eq "rise" ? 0 : $vdd}]]
+    while {1} {
+        set shape [{*}$layout {*}$settles]
+        dict with shape {}
+        set windows [lmap time $windows {format %.4f $time}]
+        set inputs [lmap time $inputs {format %.4f $time}]
+        set commands [concat [edge_measures $pin $output $vdd $first {*}$triggers $windows $inputs] \
+            [window_checks $output $vdd $windows $rests $rails]]
+        set values [transient session $label $parameters $stop $commands $options::largest_step_ps]
+        set figures [edge_figures $values $vdd $load $first $windows $rests $label]
+        lassign [window_verdict $values $windows $starts $settles $label] needs next
+        if {$next eq $settles} {
+            lassign $windows from_1 to_1 from_2 to_2
+            dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]
+            dict set figures settle $needs
+            return $figures
+        }
+        set settles $next
+    }
+}
+
+# Every point of one table, slews by loads. Each point's windows start from
+# what its neighbours needed (the same load at the last slew, and the last
+# load at this slew), given to command, a prefix run in the caller's frame,
+# after the slew and the load.
+proc char::table {loads command} {
+    set points {}
+    set above {}
+    foreach slew $options::slews {
+        set row {}
+        foreach load $loads {
+            set needed [concat [lrange $above [llength $row] [llength $row]] [lrange $row end end]]
+            set figures [uplevel 1 [list {*}$command $slew $load $needed]]
+            lappend points $figures
+            lappend row [dict get $figures settle]
+        }
+        set above $row
+    }
+    return $points
+}
+
+# Edge times of a combinational point: the input rises at t1 and falls at
+# t2, each ramp followed by its settle time
+proc char::point_layout {parameters ramp settle_1 settle_2} {
+    set t1 [format %.4f $options::start_ns]
+    set t2 [format %.4f [expr {$t1 + $ramp + $settle_1}]]
+    set stop [format %.4f [expr {$t2 + $ramp + $settle_2}]]
+    dict set parameters t1 ${t1}n
+    dict set parameters t2 ${t2}n
+    return [dict create parameters $parameters stop $stop windows [list $t1 $t2 $t2 $stop] \
+        inputs [list $t1 $t2 $t2 $stop] starts [list [expr {$t1 + $ramp}] [expr {$t2 + $ramp}]]]
+}
+
 # One point of one arc: the input rises at t1 and falls at t2. Returns
-# delays and slews in ns, internal and supplied energies in pJ and input
-# charge as pF.
-proc char::point {sessionName description arc vdd slew load {nudge 0}} {
+# delays and slews in ns, internal and supplied energies in pJ, input
+# charge as pF, and the settle time that each window needed. rests holds
+# the supply current at the operating points of the input states with the
+# pin low and high; needed, the settle times of neighbouring points.
+proc char::point {sessionName description arc vdd rests slew load {needed {}}} {
     upvar 1 $sessionName session
     set pin [dict get $arc pin]
-    set output [dict get $description output]
     set ramp [options::ramp $slew]
     set drive [dict get $description drive]
-    set settle [options::settle $ramp $load $drive]
-    set step [options::max_step $load $drive]
     # edge times on a 0.1 ps grid: a breakpoint such as 3.4225000000000003 ns
     # stops ngspice with "timestep too small"
     set ramp [format %.4f $ramp]
-    set t1 [format %.4f $options::start_ns]
-    set t2 [format %.4f [expr {$t1 + $ramp + $settle + $nudge}]]
-    set stop [format %.4f [expr {$t2 + $ramp + $settle}]]
 
     set parameters [static_levels [dict get $arc side] $vdd]
     dict set parameters [string tolower $pin]_lo 0
     dict set parameters [string tolower $pin]_hi $vdd
     dict set parameters cload ${load}p
     dict set parameters ramp ${ramp}n
-    dict set parameters t1 ${t1}n
-    dict set parameters t2 ${t2}n
 
     # output edges: the first follows the input's rise, the second its fall
     set first [expr {[dict get $arc sense] eq "positive_unate" ? "rise" : "fall"}]
-    set commands [concat [list "tran ${step}p ${stop}n 0 ${step}p"] \
-        [edge_measures $pin $output $vdd $first "rise=1" "fall=1" [list $t1 $t2 $t2 $stop] [list $t1 $t2 $t2 $stop]]]
-
-    lassign [session::point $session $parameters $commands] session outcome
-    set values [session::values [dict get $outcome lines]]
-
-    # ngspice now and then stops at a breakpoint with "timestep too small";
-    # the same point with its second edge 0.7 ps later runs, so it is tried
-    # twice more that way before it counts as failed
-    if {[dict get $outcome status] ne "ok" && [string match -nocase "*timestep too small*" [join [dict get $outcome lines]]] && $nudge < 0.0014} {
-        return [point session $description $arc $vdd $slew $load [expr {$nudge + 0.0007}]]
-    }
-    if {[dict get $outcome status] ne "ok"} {
-        error "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF: [join [dict get $outcome errors] {; }]"
-    }
-    return [edge_figures $values $vdd $load $first [list $t1 $t2 $t2 $stop] \
-        "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF"]
+    lassign $rests low high
+    return [settled_edges session "[dict get $description cell]: arc $pin [dict get $arc side] at slew $slew ns and load $load pF" \
+        [list char::point_layout $parameters $ramp] $pin [dict get $description output] $vdd $load $first {rise=1 fall=1} \
+        [list $high $low] [settle_guess $load $drive $needed]]
 }
 
 # Measures of two output edges after two edges of an input: delays from
 # the input's 50 % (triggers such as rise=1), 10 % to 90 % slews, the
-# supply's charge and resting current over each window {from to from to},
-# and the input's charge over each of its own windows
+# supply's charge over each window {from to from to}, and the input's
+# charge over each of its own windows
 proc char::edge_measures {pin output vdd first trigger_1 trigger_2 windows inputs} {
     set second [expr {$first eq "rise" ? "fall" : "rise"}]
     set half [expr {$vdd * $options::delay_threshold}]
@@ -158,18 +288,18 @@ proc char::edge_measures {pin output vdd first trigger_1 trigger_2 windows input
     lappend commands \
         "meas tran supply_1 integ i(vpwr) from=${from_1}n to=${to_1}n" \
         "meas tran supply_2 integ i(vpwr) from=${from_2}n to=${to_2}n" \
-        "meas tran rest_1 find i(vpwr) at=[format %.4f [expr {$to_1 - 0.01}]]n" \
-        "meas tran rest_2 find i(vpwr) at=[format %.4f [expr {$to_2 - 0.01}]]n" \
         "meas tran input_1 integ i(v$pin) from=${in_1}n to=${out_1}n" \
         "meas tran input_2 integ i(v$pin) from=${in_2}n to=${out_2}n"
     return $commands
 }
 
 # Figures of the two edges: delays and slews in ns, internal and supplied
-# energy in pJ (the supply's energy less leakage over the window and, on a
-# rising output, the load's C V^2), and the input's charge as capacitance
-proc char::edge_figures {values vdd load first windows label} {
-    foreach name {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 rest_1 rest_2 input_1 input_2} {
+# energy in pJ, and the input's charge as capacitance. The internal energy
+# is the supply's energy over the window, less the leakage of the new
+# state's operating point (rests, the supply currents after each edge) over
+# the window and, on a rising output, less the load's C V^2.
+proc char::edge_figures {values vdd load first windows rests label} {
+    foreach name {delay_1 delay_2 slew_1 slew_2 supply_1 supply_2 input_1 input_2} {
         if {![dict exists $values $name]} {
             error "$label: $name was not measured"
         }
@@ -179,7 +309,7 @@ proc char::edge_figures {values vdd load first windows label} {
     set result [dict create]
     foreach {edge direction window} [list 1 $first [expr {($to_1 - $from_1) * 1e-9}] 2 $second [expr {($to_2 - $from_2) * 1e-9}]] {
         set supplied [expr {-[dict get $values supply_$edge] * $vdd}]
-        set leaked [expr {-[dict get $values rest_$edge] * $vdd * $window}]
+        set leaked [expr {-[lindex $rests [expr {$edge - 1}]] * $vdd * $window}]
         set energy [expr {$supplied - $leaked}]
         if {$direction eq "rise"} {
             set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
@@ -212,16 +342,13 @@ proc char::run {description corner_name netlist result_path} {
     set result [dict create cell $cell corner $corner description $description \
         thresholds [list $options::delay_threshold $options::slew_low $options::slew_high] \
         slews $options::slews loads [lmap load $options::loads {expr {$load * [dict get $description drive]}}]]
-    dict set result leakage [leakage session $description $vdd]
+    set operating [operating_points session $description $vdd]
+    dict set result leakage [dict map {state figures} $operating {dict get $figures leakage}]
+
     set tables {}
     foreach arc [dict get $description arcs] {
-        set points {}
-        foreach slew $options::slews {
-            foreach load [dict get $result loads] {
-                lappend points [point session $description $arc $vdd $slew $load]
-            }
-        }
-        lappend tables [dict create arc $arc points $points]
+        set rests [lmap level {0 1} {dict get $operating [arc_state $description $arc $level] supply}]
+        lappend tables [dict create arc $arc points [table [dict get $result loads] [list point session $description $arc $vdd $rests]]]
     }
     dict set result tables $tables
     session::close_session $session

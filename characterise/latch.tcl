@@ -74,25 +74,6 @@ proc char::latch::waveform {pin slew start changes vdd} {
     return $parameters
 }
 
-# One transient: returns the dict of measured values, or fails loudly
-proc char::latch::run {sessionName label parameters stop commands {step 1}} {
-    upvar 1 $sessionName session
-    # ngspice now and then stops at a breakpoint with "timestep too small";
-    # the same run with a slightly smaller or larger largest step goes through
-    foreach scale {1.0 0.9 1.1} {
-        set largest [format %.3f [expr {$step * $scale}]]
-        set all [concat [list "tran ${largest}p [format %.4f $stop]n 0 ${largest}p"] $commands]
-        lassign [char::session::point $session $parameters $all] session outcome
-        if {[dict get $outcome status] eq "ok" || ![string match -nocase "*timestep too small*" [join [dict get $outcome lines]]]} {
-            break
-        }
-    }
-    if {[dict get $outcome status] ne "ok"} {
-        error "$label: [join [dict get $outcome errors] {; }]"
-    }
-    return [char::session::values [dict get $outcome lines]]
-}
-
 # Edge time of an input at 50 %: its ramp starts half a ramp earlier
 proc char::latch::start_for {middle slew} {
     return [expr {$middle - [char::options::ramp $slew] / 2.0}]
@@ -143,7 +124,7 @@ proc char::latch::constraint_trial {sessionName description vdd kind value gate_
     set commands [list "meas tran stored find v(Q) at=[format %.4f $read]n" \
         "meas tran arrival find v(Q) at=[format %.4f $late]n"]
     variable trial_step_ps
-    set values [run session "setup and hold trial" $parameters $stop $commands $trial_step_ps]
+    set values [char::transient session "setup and hold trial" $parameters $stop $commands $trial_step_ps]
     set expected [expr {$kind eq "setup" ? $value : $old}]
     if {[level [dict get $values stored] $vdd] ne $expected} {
         return 0
@@ -188,7 +169,7 @@ proc char::latch::transparent_delay {sessionName description vdd value data_slew
     dict set parameters cload ${load}p
     set half [expr {$vdd / 2}]
     set direction [expr {$value ? "rise" : "fall"}]
-    set values [run session "transparent delay" $parameters [expr {4.0 + 2 * [char::options::ramp $data_slew]}] \
+    set values [char::transient session "transparent delay" $parameters [expr {4.0 + 2 * [char::options::ramp $data_slew]}] \
         [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"]]
     if {![dict exists $values delay]} {
         error "[dict get $description cell]: no transparent delay measured"
@@ -212,60 +193,90 @@ proc char::latch::pulse_trial {sessionName description vdd value gate_slew width
     set parameters [trial $description $vdd $gate_slew 0.01 $sequence]
     set read [expr {$close + $hold_ns}]
     variable trial_step_ps
-    set values [run session "pulse trial" $parameters [expr {$read + 0.1}] [list "meas tran stored find v(Q) at=[format %.4f $read]n"] $trial_step_ps]
+    set values [char::transient session "pulse trial" $parameters [expr {$read + 0.1}] [list "meas tran stored find v(Q) at=[format %.4f $read]n"] $trial_step_ps]
     return [expr {[level [dict get $values stored] $vdd] eq $value}]
 }
 
-# Both output edges of one arc in one transient, measured as the
-# combinational cells' points are: delays and slews in ns, internal and
-# supplied energy in pJ, and the input's charge as capacitance
-proc char::latch::edge_pair {sessionName description vdd pin sequence slew load windows stop inputs} {
+# Supply current at the operating points of the transparent latch with D
+# low and high, at which the arcs' energy windows close
+proc char::latch::rest_currents {sessionName description vdd} {
     upvar 1 $sessionName session
-    set parameters [trial $description $vdd $slew $slew $sequence]
-    dict set parameters cload ${load}p
-    set windows [lmap time $windows {format %.4f $time}]
-    set inputs [lmap time $inputs {format %.4f $time}]
-    set commands [char::edge_measures $pin Q $vdd [dict get $sequence first] \
-        [dict get $sequence trigger_1] [dict get $sequence trigger_2] $windows $inputs]
+    set rests {}
+    foreach data {0 1} {
+        set sequence [dict create gate_start 1 gate_edges {} data_start $data data_edges {}]
+        lassign [char::session::point $session [trial $description $vdd 0.01 0.01 $sequence] [list op "print i(vpwr) v(Q)"]] session outcome
+        set values [char::session::values [dict get $outcome lines]]
+        if {[dict get $outcome status] ne "ok" || ![dict exists $values i(vpwr)] || ![dict exists $values v(q)]} {
+            error "[dict get $description cell]: the operating point with D=$data GATE=1 was not found: [join [dict get $outcome errors] {; }]"
+        }
+        if {[level [dict get $values v(q)] $vdd] ne $data} {
+            error "[dict get $description cell]: the operating point with D=$data GATE=1 does not pass D to Q"
+        }
+        lappend rests [dict get $values i(vpwr)]
+    }
+    return $rests
+}
+
+# Both output edges of one arc in one transient, measured as the
+# combinational cells' points are: Q rises, then falls. layout takes the
+# two settle times and returns the sequence of the inputs, the stop time,
+# the energy and input windows and the ends of the two ramps that move Q.
+proc char::latch::edge_pair {sessionName description vdd pin rests triggers slew load needed layout} {
+    upvar 1 $sessionName session
     set label "[dict get $description cell] $pin at slew $slew ns and load $load pF"
-    set values [run session $label $parameters $stop $commands [char::options::max_step $load 1]]
-    return [char::edge_figures $values $vdd $load [dict get $sequence first] $windows $label]
+    lassign $rests low high
+    return [char::settled_edges session $label [list char::latch::pair_shape $description $vdd $slew $load $layout] \
+        $pin Q $vdd $load rise $triggers [list $high $low] [char::settle_guess $load 1 $needed]]
+}
+
+proc char::latch::pair_shape {description vdd slew load layout settle_1 settle_2} {
+    set shape [{*}$layout $settle_1 $settle_2]
+    set parameters [trial $description $vdd $slew $slew [dict get $shape sequence]]
+    dict set parameters cload ${load}p
+    dict set shape parameters $parameters
+    dict unset shape sequence
+    return $shape
 }
 
 # D to Q with GATE open: D rises at t1 and falls at t2
-proc char::latch::data_point {sessionName description vdd slew load} {
+proc char::latch::data_point {sessionName description vdd rests slew load {needed {}}} {
     upvar 1 $sessionName session
-    set ramp [char::options::ramp $slew]
-    set settle [char::options::settle $ramp $load 1]
+    return [edge_pair session $description $vdd D $rests {rise=1 fall=1} $slew $load $needed [list char::latch::data_layout [char::options::ramp $slew]]]
+}
+
+proc char::latch::data_layout {ramp settle_1 settle_2} {
     set t1 0.5
-    set t2 [expr {$t1 + $ramp + $settle}]
-    set stop [expr {$t2 + $ramp + $settle}]
+    set t2 [expr {$t1 + $ramp + $settle_1}]
+    set stop [expr {$t2 + $ramp + $settle_2}]
     set sequence [dict create gate_start 1 gate_edges {} data_start 0 \
-        data_edges [list [list $t1 1] [list $t2 0]] first rise trigger_1 rise=1 trigger_2 fall=1]
-    return [edge_pair session $description $vdd D $sequence $slew $load [list $t1 $t2 $t2 $stop] $stop [list $t1 $t2 $t2 $stop]]
+        data_edges [list [list $t1 1] [list $t2 0]]]
+    return [dict create sequence $sequence stop $stop windows [list $t1 $t2 $t2 $stop] \
+        inputs [list $t1 $t2 $t2 $stop] starts [list [expr {$t1 + $ramp}] [expr {$t2 + $ramp}]]]
 }
 
 # GATE to Q: with D moved while GATE is low, GATE's rise moves Q; first to
 # a 1, then back to a 0
-proc char::latch::gate_point {sessionName description vdd slew load} {
+proc char::latch::gate_point {sessionName description vdd rests slew load {needed {}}} {
     upvar 1 $sessionName session
-    set ramp [char::options::ramp $slew]
-    set settle [char::options::settle $ramp $load 1]
+    return [edge_pair session $description $vdd GATE $rests {rise=1 rise=2} $slew $load $needed [list char::latch::gate_layout [char::options::ramp $slew]]]
+}
+
+proc char::latch::gate_layout {ramp settle_1 settle_2} {
     set close_1 0.5
     set t1 [expr {$close_1 + $ramp + 1.0}]
-    set close_2 [expr {$t1 + $ramp + $settle}]
+    set close_2 [expr {$t1 + $ramp + $settle_1}]
     set t2 [expr {$close_2 + $ramp + 1.0}]
-    set stop [expr {$t2 + $ramp + $settle}]
+    set stop [expr {$t2 + $ramp + $settle_2}]
     set sequence [dict create gate_start 1 \
         gate_edges [list [list $close_1 0] [list $t1 1] [list $close_2 0] [list $t2 1]] \
-        data_start 0 data_edges [list [list [expr {$close_1 + $ramp + 0.5}] 1] [list [expr {$close_2 + $ramp + 0.5}] 0]] \
-        first rise trigger_1 rise=1 trigger_2 rise=2]
+        data_start 0 data_edges [list [list [expr {$close_1 + $ramp + 0.5}] 1] [list [expr {$close_2 + $ramp + 0.5}] 0]]]
     # energy from just before each rise of GATE to just before GATE falls
     # again or the end; GATE's charge over each of its own edges alone
     set span [expr {$ramp + 0.5}]
-    return [edge_pair session $description $vdd GATE $sequence $slew $load \
-        [list [expr {$t1 - 0.05}] [expr {$close_2 - 0.05}] [expr {$t2 - 0.05}] $stop] $stop \
-        [list [expr {$t1 - 0.01}] [expr {$t1 + $span}] [expr {$close_2 - 0.01}] [expr {$close_2 + $span}]]]
+    return [dict create sequence $sequence stop $stop \
+        windows [list [expr {$t1 - 0.05}] [expr {$close_2 - 0.05}] [expr {$t2 - 0.05}] $stop] \
+        inputs [list [expr {$t1 - 0.01}] [expr {$t1 + $span}] [expr {$close_2 - 0.01}] [expr {$close_2 + $span}]] \
+        starts [list [expr {$t1 + $ramp}] [expr {$t2 + $ramp}]]]
 }
 
 # Leakage of every state of D, GATE and the stored value, in nW
@@ -282,7 +293,7 @@ proc char::latch::leakage {sessionName description vdd} {
         dict for {source volts} $sources {
             lappend commands "meas tran leak_$source find i($source) at=5.9n"
         }
-        set values [run session "leakage" $parameters 6.0 $commands 5]
+        set values [char::transient session "leakage" $parameters 6.0 $commands 5]
         if {[level [dict get $values q] $vdd] ne $stored} {
             error "[dict get $description cell]: the state D=$data GATE=$gate Q=$stored was not reached"
         }
@@ -316,14 +327,9 @@ proc char::latch::job {cell corner_name netlist result_path} {
         thresholds [list $char::options::delay_threshold $char::options::slew_low $char::options::slew_high] \
         slews $char::options::slews loads $loads constraint_slews $constraint_slews]
     dict set result leakage [leakage session $description $vdd]
+    set rests [rest_currents session $description $vdd]
     foreach pin {D GATE} procedure {data_point gate_point} {
-        set points {}
-        foreach slew $char::options::slews {
-            foreach load $loads {
-                lappend points [$procedure session $description $vdd $slew $load]
-            }
-        }
-        dict set result arcs $pin $points
+        dict set result arcs $pin [char::table $loads [list $procedure session $description $vdd $rests]]
     }
 
     # constraints at the least load, judged on the stored value; each search

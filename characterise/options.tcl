@@ -14,31 +14,37 @@ namespace eval char::options {
     # the pin capacitance is taken on this slew and the least load
     variable capacitance_slew 3
 
-    # transient: the input ramps at t1 and back at t2, and each edge has
-    # room for the slowest output at its load after the ramp ends
+    # transient: the input ramps at t1 and back at t2. An edge's energy
+    # window closes once the output is within settle_rail of the supply from
+    # its rail and the supply current within settle_current amperes of the
+    # new state's operating point, for at least settle_guard_ns before the
+    # window's end. The first settle time after a ramp is an estimate from
+    # the load, long enough for the output to cross its thresholds, since a
+    # measure that finds no crossing fails the point; a window that has not
+    # closed is doubled, and past
+    # longest_settle_ns the point fails. Floating nodes of a series stack
+    # can hold the supply current above its operating point for 50 ns after
+    # the edge (hcg_maj3_1, input falling), so the limit is well above that.
     variable start_ns 0.1
-    variable settle_ns 1.5
-    variable settle_ns_per_pf 20.0
+    variable settle_ns 2.0
+    variable settle_ns_per_pf 60.0
+    variable settle_rail 0.01
+    variable settle_current 1e-9
+    variable settle_guard_ns 0.02
+    variable longest_settle_ns 400.0
 
-    # the largest time step follows the output edge, which the load sets
-    # (per drive): about a fortieth of it, from 1 ps to 20 ps
-    variable step_ps_per_pf 300.0
-    variable least_step_ps 1
+    # the largest time step; the truncation error bound (trtol) keeps the
+    # output edges within 1 % of a 1 ps run at every load, where a largest
+    # step alone had to shrink to 1 ps at the smallest loads and made the
+    # long energy windows of a series stack cost 50,000 steps a point
     variable largest_step_ps 20
-    variable spice_options "method=gear reltol=1e-4"
+    variable spice_options "method=gear reltol=1e-4 trtol=0.05"
 }
 
-proc char::options::max_step {load drive} {
-    variable step_ps_per_pf
-    variable least_step_ps
-    variable largest_step_ps
-    return [expr {min($largest_step_ps, max($least_step_ps, round($step_ps_per_pf * $load / $drive)))}]
-}
-
-proc char::options::settle {ramp load drive} {
+proc char::options::settle {load drive} {
     variable settle_ns
     variable settle_ns_per_pf
-    return [expr {$settle_ns + 0.5 * $ramp + $settle_ns_per_pf * $load / $drive}]
+    return [expr {$settle_ns + $settle_ns_per_pf * $load / $drive}]
 }
 
 proc char::options::ramp {slew} {

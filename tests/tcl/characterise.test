@@ -25,6 +25,33 @@ proc case_deck {name parameters} {
     return $path
 }
 
+# A plain batch run of a deck in a folder of its own, whose .spiceinit holds
+# the kit's start-up; its "name = value" lines as a dict
+proc batch_run {deck} {
+    set folder [file join $::scratch batch_[file rootname [file tail $deck]]]
+    char::spiceinit::write $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice -b [file tail $deck] failed: $output"
+    }
+    return [char::session::values [split $output "\n"]]
+}
+
+# A deck with a control block in place of its .end
+proc with_control {deck name lines} {
+    set handle [open $deck r]
+    set text [string map [list ".end" ".control\n[join $lines "\n"]\n.endc\n.end"] [read $handle]]
+    close $handle
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 proc drain_current {sessionName parameters} {
     upvar 1 $sessionName session
     lassign [char::session::point $session $parameters [list op "print i(vd)"]] session outcome
@@ -48,15 +75,7 @@ test temperature-parameter "a point at 100 C equals a fresh batch run at 100 C a
     set cold [lindex [drain_current session {tempc 25}] 1]
     set hot [lindex [drain_current session {tempc 100}] 1]
     char::session::close_session $session
-    set deck [case_deck width.sp {tempc 100}]
-    set handle [open $deck r]
-    set text [string map [list ".end" ".control\nop\nprint i(vd)\n.endc\n.end"] [read $handle]]
-    close $handle
-    set batch [file join $::scratch batch.sp]
-    set handle [open $batch w]
-    puts -nonewline $handle $text
-    close $handle
-    set values [char::session::values [split [exec ngspice -b $batch 2>@1] "\n"]]
+    set values [batch_run [with_control [case_deck width.sp {tempc 100}] batch.sp {op "print i(vd)"}]]
     list [expr {$hot == [dict get $values i(vd)]}] [expr {abs($hot - $cold) > 1e-3 * abs($cold)}]
 } -result {1 1}
 
@@ -142,6 +161,13 @@ test latch-figures-larger "setup and hold take the larger of D rising and fallin
     lmap figures [list $first $second] {list [dict get $figures setup] [dict get $figures hold] [dict get $figures width]}
 } -result {{0.15 -0.03 0.08} {0.15 -0.03 0.08}}
 
+# supply currents at the operating points of an arc's states, pin low and high
+proc rests {sessionName description arc vdd} {
+    upvar 1 $sessionName session
+    set points [char::operating_points session $description $vdd]
+    return [lmap level {0 1} {dict get $points [char::arc_state $description $arc $level] supply}]
+}
+
 # one table point of each family against a 1 ps step
 proc family_point {cell step} {
     set description [char::describe $cell]
@@ -149,15 +175,15 @@ proc family_point {cell step} {
     set deck [file join $::scratch $cell.sp]
     char::write_deck $deck $description $corner [file join $::extracted $cell.spice]
     set session [char::session::start $deck]
-    set saved [list $char::options::least_step_ps $char::options::largest_step_ps]
+    set saved $char::options::largest_step_ps
     if {$step ne ""} {
-        set char::options::least_step_ps $step
         set char::options::largest_step_ps $step
     }
     set slew [lindex $char::options::slews 3]
     set load [expr {[lindex $char::options::loads 4] * [dict get $description drive]}]
-    set result [char::point session $description [lindex [dict get $description arcs] 0] 1.8 $slew $load]
-    lassign $saved char::options::least_step_ps char::options::largest_step_ps
+    set arc [lindex [dict get $description arcs] 0]
+    set result [char::point session $description $arc 1.8 [rests session $description $arc 1.8] $slew $load]
+    set char::options::largest_step_ps $saved
     char::session::close_session $session
     return $result
 }
@@ -178,46 +204,61 @@ foreach cell {hcg_inv_1 hcg_buf_8 hcg_maj3_1} {
     } -result 1
 }
 
-# stands in for the arcs check at this point, where signoff's reference is
-# read from a coarsely saved transient
-test ff-corner-point "hcg_inv_1's rise at ff, 10 ps and 181.3 fF lies within 1 % of a 1 ps step" -body {
-    source [file join $::root characterise libread.tcl]
-    set table [dict get [char::libread::cell [file join $::root build lib hcg15t__ff_n40C_1v95.lib] hcg_inv_1] arcs A cell_rise]
-    set listed [char::libread::lookup $table 0.01 0.181284]
-    set description [char::describe hcg_inv_1]
-    set deck [file join $::scratch ff.sp]
-    char::write_deck $deck $description [char::corners::find ff_n40C_1v95] [file join $::extracted hcg_inv_1.spice]
-    set session [char::session::start $deck]
-    set char::options::least_step_ps 1
-    set char::options::largest_step_ps 1
-    set point [char::point session $description [lindex [dict get $description arcs] 0] 1.95 0.01 0.181284]
-    char::session::close_session $session
-    expr {abs($listed - [dict get $point rise delay]) < 0.01 * [dict get $point rise delay]}
-} -cleanup {
-    source [file join $::root characterise options.tcl]
-} -result 1
+# The arcs check's point at ff, -40 C (hcg_inv_1's rise at 10 ps and 181.3
+# fF), where the kit's start-up moves the delay by about 6 %: a session run
+# from root, in a tclsh of its own
+proc ff_session_delay {root} {
+    set script [file join $::scratch ff_[file tail $root].tcl]
+    set handle [open $script w]
+    puts $handle [string map [list @ROOT@ $root @DECK@ [file join $::scratch ff_[file tail $root].sp] @NETLIST@ [file join $::extracted hcg_inv_1.spice]] {
+        source @ROOT@/characterise/job.tcl
+        set description [char::describe hcg_inv_1]
+        char::write_deck @DECK@ $description [char::corners::find ff_n40C_1v95] @NETLIST@
+        set session [char::session::start @DECK@]
+        set arc [lindex [dict get $description arcs] 0]
+        set points [char::operating_points session $description 1.95]
+        set rests [lmap level {0 1} {dict get $points [char::arc_state $description $arc $level] supply}]
+        set point [char::point session $description $arc 1.95 $rests 0.01 0.181284]
+        char::session::close_session $session
+        puts "delay = [dict get $point rise delay]"
+    }]
+    close $handle
+    return [dict get [char::session::values [split [exec tclsh $script] "\n"]] delay]
+}
+
+# the same point in a plain batch run with the kit's start-up, at a 1 ps step
+proc ff_batch_delay {} {
+    set deck [file join $::scratch ff_batch_deck.sp]
+    char::write_deck $deck [char::describe hcg_inv_1] [char::corners::find ff_n40C_1v95] [file join $::extracted hcg_inv_1.spice]
+    set batch [with_control $deck ff_batch.sp {
+        "alterparam a_hi=1.95" "alterparam cload=0.181284p" "alterparam ramp=0.0125n" "alterparam t1=0.1n" "alterparam t2=15n" reset
+        "tran 1p 30n 0 1p" "meas tran delay trig v(A) val=0.975 fall=1 targ v(Y) val=0.975 rise=1"}]
+    return [expr {[dict get [batch_run $batch] delay] * 1e9}]
+}
+
+test ff-start-up "a session's point at ff, -40 C lies within 1 % of a batch run with the kit's start-up, and one without the start-up does not" -body {
+    set copy [file join $::scratch without_init]
+    foreach path {characterise generator signoff} {
+        file mkdir [file join $copy $path]
+    }
+    foreach path [concat [glob [file join $::root characterise *.tcl]] [list [file join $::root signoff hcg.limits.toml] \
+            [file join $::root generator template.tcl] [file join $::root generator topology.tcl]]] {
+        file copy $path [file join $copy [file tail [file dirname $path]] [file tail $path]]
+    }
+    file copy [file join $::root generator topology] [file join $copy generator topology]
+    set here [pwd]
+    cd $copy
+    exec git apply -p1 [file join $::root tests cases characterise session_without_init.patch]
+    cd $here
+    set batch [ff_batch_delay]
+    set ours [ff_session_delay $::root]
+    set without [ff_session_delay $copy]
+    list [expr {abs($ours - $batch) < 0.01 * $batch}] [expr {abs($without - $batch) > 0.01 * $batch}]
+} -result {1 1}
 
 # the constraint search
 source [file join $::root characterise latch.tcl]
 
-# stands in for the arcs check at this point, where signoff's reference is
-# read from a transient saved at a 75 ps maximum step
-test ff-latch-point "hcg_dlxtp_1's D-Q rise at ff, 23.05 ps and 181.3 fF lies within 1 % of a 1 ps step" -body {
-    set table [dict get [char::libread::cell [file join $::root build lib hcg15t__ff_n40C_1v95.lib] hcg_dlxtp_1] arcs D cell_rise]
-    set listed [char::libread::lookup $table 0.0230506 0.181284]
-    set description [char::description hcg_dlxtp_1 {D GATE} Q "D" 1]
-    set corner [char::corners::find ff_n40C_1v95]
-    set deck [file join $::scratch ff_latch.sp]
-    char::latch::write_deck $deck $description $corner [file join $::extracted hcg_dlxtp_1.spice]
-    set session [char::session::start $deck]
-    set char::options::least_step_ps 1
-    set char::options::largest_step_ps 1
-    set point [char::latch::data_point session $description [dict get $corner vdd] 0.0230506 0.181284]
-    char::session::close_session $session
-    expr {abs($listed - [dict get $point rise delay]) < 0.01 * [dict get $point rise delay]}
-} -cleanup {
-    source [file join $::root characterise options.tcl]
-} -result 1
 proc never {offset} { return 0 }
 proc always {offset} { return 1 }
 proc from {edge offset} { expr {$offset >= $edge} }
@@ -270,11 +311,125 @@ test supply-energy-by-hand "the energy drawn to charge the largest load lies wit
     char::write_deck $deck $description $corner [file join $::extracted hcg_inv_1.spice]
     set session [char::session::start $deck]
     set load [lindex $char::options::loads end]
-    set point [char::point session $description [lindex [dict get $description arcs] 0] 1.8 [lindex $char::options::slews 3] $load]
+    set arc [lindex [dict get $description arcs] 0]
+    set point [char::point session $description $arc 1.8 [rests session $description $arc 1.8] [lindex $char::options::slews 3] $load]
     char::session::close_session $session
     set hand [expr {$load * 1.8 * 1.8}]
     expr {abs([dict get $point rise supply] - $hand) < 0.05 * $hand}
 } -result 1
+
+# Energy against a second simulation: the same edges in a plain batch run
+# with each window four times as long as the point's own, the leakage taken
+# as the supply current at the end of each long window
+proc long_window_energy {cell slew load point} {
+    set description [char::describe $cell]
+    set arc [lindex [dict get $description arcs] 0]
+    set pin [string tolower [dict get $arc pin]]
+    set deck [file join $::scratch long_$cell.sp]
+    char::write_deck $deck $description [char::corners::find tt_025C_1v80] [file join $::extracted $cell.spice]
+    set ramp [format %.4f [char::options::ramp $slew]]
+    lassign [dict get $point windows] first second
+    set t1 0.1
+    set t2 [format %.4f [expr {$t1 + 4 * $first}]]
+    set stop [format %.4f [expr {$t2 + 4 * $second}]]
+    set lines {}
+    dict for {name level} [dict get $arc side] {
+        lappend lines "alterparam [string tolower $name]_lo=[expr {1.8 * $level}]" "alterparam [string tolower $name]_hi=[expr {1.8 * $level}]"
+    }
+    lappend lines "alterparam ${pin}_hi=1.8" "alterparam cload=${load}p" "alterparam ramp=${ramp}n" "alterparam t1=${t1}n" "alterparam t2=${t2}n" reset \
+        "tran ${char::options::largest_step_ps}p ${stop}n 0 ${char::options::largest_step_ps}p" \
+        "meas tran charge_1 integ i(vpwr) from=${t1}n to=${t2}n" "meas tran charge_2 integ i(vpwr) from=${t2}n to=${stop}n" \
+        "meas tran rest_1 find i(vpwr) at=[expr {$t2 - 0.01}]n" "meas tran rest_2 find i(vpwr) at=[expr {$stop - 0.01}]n"
+    set values [batch_run [with_control $deck long_${cell}_batch.sp $lines]]
+    set energies [dict create]
+    set directions [expr {[dict get $arc sense] eq "positive_unate" ? {rise fall} : {fall rise}}]
+    foreach edge {1 2} direction $directions length [list [expr {$t2 - $t1}] [expr {$stop - $t2}]] {
+        set energy [expr {-1.8 * ([dict get $values charge_$edge] - [dict get $values rest_$edge] * $length * 1e-9)}]
+        if {$direction eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * 1.8 * 1.8}]
+        }
+        dict set energies $direction [expr {$energy * 1e15}]
+    }
+    return $energies
+}
+
+# Both energies of one point of arc 0 at tt, in fJ, from a session and from
+# the long windows; each pair must agree within 5 % or 0.5 fJ
+proc energy_agreement {cell slew load} {
+    set description [char::describe $cell]
+    set deck [file join $::scratch point_$cell.sp]
+    char::write_deck $deck $description [char::corners::find tt_025C_1v80] [file join $::extracted $cell.spice]
+    set session [char::session::start $deck]
+    set arc [lindex [dict get $description arcs] 0]
+    set point [char::point session $description $arc 1.8 [rests session $description $arc 1.8] $slew $load]
+    char::session::close_session $session
+    set long [long_window_energy $cell $slew $load $point]
+    set agree {}
+    foreach direction {rise fall} {
+        set ours [expr {[dict get $point $direction energy] * 1000}]
+        set second [dict get $long $direction]
+        lappend agree [expr {abs($ours - $second) <= max(0.5, 0.05 * abs($second))}]
+    }
+    return $agree
+}
+
+foreach cell {hcg_inv_1 hcg_maj3_1} {
+    test energy-largest-load-$cell "$cell's energies at 10 ps and the largest load agree with windows four times as long" -body {
+        energy_agreement $cell [lindex $char::options::slews 0] [lindex $char::options::loads end]
+    } -result {1 1}
+    test energy-middle-$cell "$cell's energies in the middle of the table agree with windows four times as long" -body {
+        energy_agreement $cell [lindex $char::options::slews 3] [lindex $char::options::loads 3]
+    } -result {1 1}
+}
+
+# The energy window: an RC step whose supply current and output settle at
+# times known by hand. VPWR charges 1 pF through 1 kOhm after the other
+# plate falls by 1.8 V, so the current is 1.8 mA exp(-t / 1 ns) and the
+# output 1.8 V (1 - exp(-t / 1 ns)) from the end of the 1 ps fall at 1.001 ns.
+proc rc_late {current} {
+    set saved $char::options::settle_current
+    set char::options::settle_current $current
+    set session [char::session::start [case_deck rc.sp {}]]
+    set commands [concat [list "tran 10p 40n 0 10p"] [char::window_checks y 1.8 {0.5 39.0 0 0} {0 0} {1.8 0}]]
+    lassign [char::session::point $session {} $commands] session outcome
+    char::session::close_session $session
+    set char::options::settle_current $saved
+    return [expr {([dict get [char::session::values [dict get $outcome lines]] late_1] * 1e9 - 1.001)}]
+}
+
+test window-current-by-hand "the window closes when the supply current is within 1 nA of rest, 1 ns ln(1.8e6) after the edge" -body {
+    set late [rc_late 1e-9]
+    set hand [expr {log(1.8e-3 / 1e-9)}]
+    expr {abs($late - $hand) < 0.02 * $hand}
+} -result 1
+
+test window-output-by-hand "with the current bound out of reach, the window closes when the output is within 1 % of its rail, 1 ns ln(100) after the edge" -body {
+    set late [rc_late 1.0]
+    set hand [expr {log(100.0)}]
+    expr {abs($late - $hand) < 0.02 * $hand}
+} -result 1
+
+# the window verdict on measured late times, in s
+test window-closed "a window whose last excursion ends 21 ps before its end is closed" -body {
+    char::window_verdict {late_1 4.979e-9 late_2 9.0e-9} {0 5.0 5.0 10.0} {1.0 6.0} {4.0 4.0} probe
+} -result {{3.979 3.0} {4.0 4.0}}
+
+test window-open "a window whose last excursion ends 19 ps before its end is doubled" -body {
+    char::window_verdict {late_1 4.981e-9 late_2 9.0e-9} {0 5.0 5.0 10.0} {1.0 6.0} {4.0 4.0} probe
+} -result {{3.981 3.0} {8.0 4.0}}
+
+test window-limit "a window that would grow past the longest settle time fails the point" -body {
+    refusal {char::window_verdict {late_1 1e-9 late_2 399.99e-9} {0 100.0 100.0 400.0} {1.0 101.0} {99.0 300.0} probe}
+} -result {probe: window 2 does not close within 400.0 ns of its input ramp}
+
+test window-missing "a window with no late time, or a garbled one, fails the point" -body {
+    list [refusal {char::window_verdict {late_1 1e-9} {0 5.0 5.0 10.0} {1.0 6.0} {4.0 4.0} probe}] \
+        [refusal {char::window_verdict {late_1 nan late_2 1e-9} {0 5.0 5.0 10.0} {1.0 6.0} {4.0 4.0} probe}]
+} -result {{probe: window 2 was not checked} {probe: window 1 was not checked}}
+
+test settle-guess-larger "a point's first settle times take the longer need of its neighbours, in either order" -body {
+    list [char::settle_guess 0.0005 1 {{1.0 2.0} {3.0 0.5}}] [char::settle_guess 0.0005 1 {{3.0 0.5} {1.0 2.0}}]
+} -result {{3.85 2.6} {3.85 2.6}}
 
 file delete -force $::scratch
 cleanupTests

@@ -4,7 +4,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 PDK := sky130A
-PYTHON ?= python3
+
+# the tests' Python: a virtual environment made from requirements.txt on the
+# Python of $PYTHON_EXE, which has the klayout module, again whenever
+# requirements.txt is newer than it
+PYTHON_EXE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -24,7 +30,7 @@ CELL_NAMES := $(addprefix hcg_,$(CELLS))
 # library's views stay exactly the listed cells
 DRIVE_NAMES := $(addprefix hcg_,$(DRIVES) tap_1)
 
-.PHONY: all cells views check test marker signoff drives drives-built picture characterise clean
+.PHONY: all cells views check test marker signoff drives drives-built picture characterise venv clean
 .DELETE_ON_ERROR:
 
 all: cells $(BUILD)/lef/hcg15t_site.lef characterise
@@ -115,13 +121,21 @@ $(BUILD)/datasheets/%.md: $(BUILD)/lib/hcg15t__tt_025C_1v80.lib $(BUILD)/lib/hcg
 	@mkdir -p $(BUILD)/datasheets
 	tclsh characterise/views.tcl datasheet $* $(word 1,$^) $(word 2,$^) $@
 
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # each step of `make check` prints its wall time
 TIMED = @begin=$$(date +%s); $(1) || exit 1; echo "=== $(2): $$(( $$(date +%s) - begin )) s"
 
-test:
+test: $(VENV)/ready
 	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
 
-marker: all drives-built
+marker: all drives-built $(VENV)/ready
 	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds $(DRIVE_BUILD)/gds/*.gds,marker)
 
 signoff: all
@@ -138,15 +152,15 @@ check: test marker signoff drives
 # and hcg_dlxtp_1, with its storage nodes labelled, for doc/latch.rst
 picture: $(BUILD)/doc/hcg_inv_1_tap.png $(BUILD)/doc/hcg_maj3_1.png $(BUILD)/doc/hcg_dlxtp_1.png
 
-$(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells
+$(BUILD)/doc/hcg_inv_1_tap.png: doc/picture.py cells $(VENV)/ready
 	@mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_tap_1 hcg_inv_1
 
-$(BUILD)/doc/hcg_maj3_1.png: doc/picture.py cells
+$(BUILD)/doc/hcg_maj3_1.png: doc/picture.py cells $(VENV)/ready
 	@mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_maj3_1
 
-$(BUILD)/doc/hcg_dlxtp_1.png: doc/picture.py cells
+$(BUILD)/doc/hcg_dlxtp_1.png: doc/picture.py cells $(VENV)/ready
 	@mkdir -p $(BUILD)/doc
 	$(PYTHON) doc/picture.py $(BUILD) $@ hcg_dlxtp_1
 

@@ -6,18 +6,23 @@ The library holds hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1, hcg_maj3_4 and th
 
 ## Building and testing
 
-On a fresh machine, `bash .ci/run` installs what the project uses and runs both commands below. By hand:
+With the tools below on PATH, two commands build and check the library:
 
 ```
-make            # builds the library into build/: one Magic process for each cell, then the characterisation
-make characterise   # the Liberty, Verilog and datasheets alone (23 minutes on 8 cores in CI, most of it the latch)
+make -j8        # builds the library into build/: one Magic process for each cell, then the characterisation
 make check      # pytest (with the tclsh tests), the rebuild of every cell from source, and signoff run
-make picture    # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
+```
+
+`make check` makes the Python environment `.venv` from `requirements.txt` when it is missing or older than that file, on the Python of `$PYTHON_EXE` (which has the klayout module; `python3` if it is not set), and runs the tests in it. On a fresh machine, `bash .ci/run` installs the system packages that these commands use and then runs both. Two more targets:
+
+```
+make characterise   # the Liberty, Verilog and datasheets alone
+make picture        # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
 ```
 
 `make views` copies the rebuilt views (.mag, CDL, LEF, Liberty, Verilog and datasheets) over the committed ones in `views/`, after a change to the generator, a table or the characteriser. Sign-off compares the committed views with the rebuilt ones, so a change that is not copied fails.
 
-The project needs these tools on PATH: Magic 8.3, netgen, KLayout, ngspice and `signoff`, and the sky130A kit under `$PDK_ROOT`. Python needs the packages in `requirements.txt`, which `.ci/run` installs into `.venv`.
+The project needs these tools on PATH: Magic 8.3, netgen, KLayout, ngspice, tclsh, git and `signoff`, and the sky130A kit under `$PDK_ROOT`. Every ngspice run starts with the kit's own initialisation, read from `$PDK_ROOT/sky130A/libs.tech/ngspice/spinit` by `characterise/spiceinit.tcl`, as sign-off's runs do.
 
 `signoff` is the project's sign-off command. `make check` runs `signoff run signoff/hcg.toml`, and the last line that it prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints at the end of every run.
 
@@ -31,7 +36,7 @@ The least width of both nfet and pfet is 0.42 um. The specification allows nfets
 | --- | --- |
 | `generator/` | `hcg.tcl` (`hcg::generate`), `template.tcl` (every number of the template), `topology.tcl`, `place.tcl`, `route.tcl`, `paint.tcl`, `views.tcl` (one step each), `topology/` (one table for each cell family) |
 | `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`), `lib/` (one Liberty for each corner), `verilog/`, `datasheets/` |
-| `characterise/` | the characteriser: `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
+| `characterise/` | the characteriser: `spiceinit.tcl` (the kit's ngspice start-up, for sessions and batch runs), `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
 | `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `pending` (open items) |
 | `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell; `wiring.py`, the wiring capacitance of each net of an extracted netlist; `pairs.py`, the distances between the drains of a cell's sensitive node pairs on its GDS |
 | `tests/` | pytest cases, and in `tests/tcl/` the tclsh tests of the placer and router; inputs that we write are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |

@@ -6,11 +6,20 @@ Every cell with a function is characterised on the very netlist that ``signoff e
 How a job runs
 --------------
 
-A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells. A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
+A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells, and the latch's arcs follow the same rules. A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -n -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
 
-In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has 1.5 ns, half the input ramp and 20 ns per pF of load per drive to settle before the next.
+In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has an energy window from the start of its input ramp, and the next edge starts only once that window has closed: the output is within 1 % of its rail and the supply current within 1 nA of the current at the operating point of the new input state, which the job finds first with ``op`` for every input state. A point's first window is the longer of an estimate (2 ns plus 60 ns per pF of load per drive after the ramp, which leaves the output time to cross its thresholds, since a delay measure that finds no crossing fails the point) and 1.25 times what its neighbours in the table needed (the same load at the previous slew, the previous load at this slew). After the transient, ngspice finds the last time in each window at which either bound was broken. A window that did not close at least 20 ps before its end is doubled and the point runs again, and a window that would grow past 400 ns fails the point with a message that names it.
 
-The session module (``characterise/session.tcl``) handles the three hazards of pipe mode that the design review found (finding R6): every point starts with ``destroy all``, any line that starts with "Error" or "could not find" fails the point and restarts the session, and the temperature is a deck parameter (``.option temp={tempc}``). ngspice now and then stops at a breakpoint with "timestep too small" (seen at t2 = 3.4225 ns with a 1 ps step, while 3.40 and 3.45 ns ran); such a point is run again with its second edge 0.7 ps later, at most twice.
+Most windows close within a few ns, but a series stack can hold them open far longer. When hcg_maj3_1's input A falls with B low and C high, the inner node of the off nfet stack is pulled to about -0.34 V through the gate capacitance and recovers only by leakage, so the supply current stays more than 1 nA above its operating point for about 50 ns at every corner (53 ns at tt, 55 ns at ss). Those windows are about 65 ns long. The latch's windows after a falling D close about 18 ns after the edge at the least load.
+
+The session module (``characterise/session.tcl``) handles the three hazards of pipe mode that the design review found (finding R6): every point starts with ``destroy all``, any line that starts with "Error" or "could not find" fails the point and restarts the session, and the temperature is a deck parameter (``.option temp={tempc}``). ngspice now and then stops at a breakpoint with "timestep too small" (seen at t2 = 3.4225 ns with a 1 ps step, while 3.40 and 3.45 ns ran); such a transient is run again with its largest step 10 % smaller, then 10 % larger, before the point fails.
+
+The kit's start-up
+------------------
+
+Every ngspice process of the project starts with the kit's own initialisation, as sign-off's runs do. ``characterise/spiceinit.tcl`` reads the commands of ``$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`` (``set ngbehavior=hsa`` and ``set ng_nomodcheck``) and adds one thread and a fixed seed. A session is started with ``-n``, so that no user's or local ``.spiceinit`` is read, and sends those lines before it sources its deck. A batch run (a study or a test) finds them in a ``.spiceinit`` that the same file writes into its run folder.
+
+Without that start-up, BSIM4's own parameter check clamps A2 to 1 and A1 to 0 ("A2 = 1.1601 is larger than 1"), and the compatibility mode differs. The tables were made that way before finding R21. hcg_inv_1's rising output at ff, -40 C, 1.95 V, 10 ps and 181.3 fF then read 985.1 ps, where a session with the start-up gives 925.6 ps and sign-off's own deck 925.6 ps at a 1 ps step. tt and the 25 C corners are not affected.
 
 Tables
 ------
@@ -31,7 +40,7 @@ Tables
    * - Side states
      - every state of the other inputs in which the input alone moves the output (MAJ3 has two for each input); the Liberty has no ``when``, so each table point holds the slowest side state
    * - Internal energy
-     - the supply's energy over the edge's window, less the leakage current over that window and, on a rising output, the load's C V²; ``rise_power`` plus ``fall_power`` is one cycle's internal energy
+     - the supply's energy over the edge's window, less the operating-point leakage of the new input state over that window and, on a rising output, the load's C V²; ``rise_power`` plus ``fall_power`` is one cycle's internal energy
    * - Input capacitance
      - the charge into the pin over its rising and its falling edge, over the swing, at the fourth slew and the least load; ``capacitance`` is the mean of the two
    * - Leakage
@@ -39,10 +48,14 @@ Tables
 
 The grids are the kit's. The thresholds are not: the kit measures slews from 20 % to 80 %, so at one index value its input ramp is somewhat steeper than ours.
 
+The internal energy follows the kit's convention. The whole charge that a rising output puts on the load is drawn from VPWR and counted as the load's C V², while on a falling output the load discharges to VGND and draws nothing from VPWR. So an edge whose supply charge is mostly the load's, or none, can give a negative figure. An inverter's falling output is the usual case: when its input rises, the gate-drain capacitance returns charge to VPWR through the pfet while it turns off, so hcg_inv_1's ``fall_power`` is negative throughout (-1.3 fJ at tt, 10 ps and 181.3 fF), as the kit's inv_1's is. The sum of a rise and a fall is positive for every cell, and it is the figure that the datasheets give.
+
 Simulator options
 -----------------
 
-The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4``, and a largest time step that follows the output edge, 300 ps per pF of load per drive, from 1 ps to 20 ps. A step of about a fortieth of the output slew keeps delay and slew within 0.5 % of a 1 ps run, which a 20 ps step at small loads does not (at 0.5 fF and a 10 ps input, hcg_maj3_1's rise slew came out 18 % long). A first version, at a 1 ps step everywhere and with longer windows, took 6.6 minutes for the tt corner alone; the largest job now takes about 2 minutes. ``tests/tcl/characterise.test`` holds one table point of each cell family within 1 % of a 1 ps run (finding R11).
+The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4 trtol=0.05`` and a largest step of 20 ps. The tight truncation-error bound sets the step on every edge, and the 20 ps bound only holds it on the long flat parts of a window. A first version bounded the largest step by the load instead (300 ps per pF of load per drive, from 1 ps to 20 ps, at the default ``trtol``). Once the energy windows of a series stack grew to about 65 ns, that rule cost 65,000 steps a point at the smallest loads, and an hcg_maj3_1 job at tt took 500 s against 132 s before. With the present options it takes 77 s.
+
+On a grid of three slews (10 ps, 122 ps and 1.5 ns) and three loads (0.5 fF, 9.5 fF and 181 fF, times the drive) for hcg_inv_1's arc and hcg_maj3_1's first two arcs at tt and at ff, -40 C (54 points), every delay and slew of these options lies within 1.24 % of a run at a 1 ps largest step, and the energies within 0.04 fJ. The largest gap, hcg_inv_1's 8.1 ps falling slew at ff, 10 ps and 0.5 fF, is the 1 ps run's own error: a run at 0.1 ps gives 8.04 ps, these options 8.06 ps and the 1 ps run 8.16 ps. ``tests/tcl/characterise.test`` holds one table point of each cell family within 1 % of a 1 ps run (finding R11).
 
 Checks of our own
 -----------------
@@ -53,15 +66,20 @@ Checks of our own
 - a point at 100 °C equals a batch run of the same deck at 100 °C and differs from 25 °C;
 - a deck that ngspice cannot read, and a missing netlist, fail with a message;
 - the slowest side state is taken at each point, with the side states in either order;
+- hcg_inv_1's rise at ff, -40 C, 10 ps and 181.3 fF from a session lies within 1 % of a plain batch run with the kit's start-up at a 1 ps step (925.60 against 925.59 ps), and the same session started without the start-up, from a copy of the characteriser patched by ``tests/cases/characterise/session_without_init.patch``, lies more than 1 % away (985.35 ps);
+- the internal energies of hcg_inv_1 and hcg_maj3_1 at tt, at the fastest slew and the largest load and at the middle of the table, agree within 5 % or 0.5 fJ with a batch run of the same edges in windows four times as long, whose leakage is the supply current at the end of each long window (hcg_inv_1 at 10 ps and 181.3 fF: 8.703 and -1.267 fJ against 8.702 and -1.267 fJ; hcg_maj3_1: 8.054 and 19.659 fJ against 8.054 and 19.696 fJ);
+- on an RC step (1 kOhm, 1 pF) a window closes where the hand figures say: 14.40 ns after the edge for a current within 1 nA of rest (1 ns ln(1.8 mA / 1 nA) = 14.40 ns), and 4.60 ns for an output within 1 % of its rail (1 ns ln 100);
+- a window whose last excursion ends 21 ps before its end is closed and one at 19 ps is doubled, a window that would pass 400 ns fails the point, and a missing or garbled closing time fails it;
+- a point's first settle times take the longer need of its neighbours, in either order;
 - hcg_inv_1's input capacitance lies within 25 % of its gate area under a 4.1 nm oxide plus its extracted wiring on A (2.08 fF plus 0.37 fF against 2.58 fF measured);
 - the supply energy that charges the largest load lies within 5 % of that load's C V² (0.587 pJ at 1.8 V).
 
-sign-off's arcs check simulates every table again at one grid point and at sharp bends. At one point its reference is wrong: for hcg_inv_1 at ff, 10 ps and 181.3 fF it reads 927.9 ps from a transient saved at a 714 ps maximum step, while its own deck for that point, measured with ``meas``, gives 987.8 ps at its options and 985.3 ps at a 1 ps step, and our table 985.1 ps. That item stays in ``signoff/pending`` as a 'tool:' row, and a test repeats the 1 ps run of that point in its stead.
+sign-off's arcs check simulates every table again at one grid point and at sharp bends, and compares each pin's rise plus fall energy within a factor of 1.35.
 
 The kit's cells through our code
 --------------------------------
 
-``studies/kit_compare/run.sh`` runs sky130_fd_sc_hd__inv_1 and maj3_1 through the same jobs at tt, with the kit's slew thresholds and the kit cell's own grid, and sets every table point beside the kit's Liberty. It is a comparison, not a gate. Its run of 2026-12-19 printed:
+``studies/kit_compare/run.sh`` runs sky130_fd_sc_hd__inv_1 and maj3_1 through the same jobs at tt, with the kit's slew thresholds and the kit cell's own grid, and sets every table point beside the kit's Liberty. It is a comparison, not a gate. Its run of 2026-12-20 on commit 81b3b92 (the kit's start-up, the closing energy windows and ``trtol=0.05``) printed:
 
 .. list-table::
    :header-rows: 1
@@ -72,43 +90,43 @@ The kit's cells through our code
      - Largest difference
    * - inv_1
      - cell_rise
-     - +25.7 %
+     - +25.8 %
      - 60.1 % (1.5 ns, 0.5 fF)
    * - inv_1
      - cell_fall
-     - -4.3 %
-     - 170.5 % (1.5 ns, 0.5 fF, where the delay itself is near zero)
+     - -3.9 %
+     - 170.8 % (1.5 ns, 0.5 fF, where the delay itself is near zero)
    * - inv_1
      - rise_transition
-     - +29.6 %
-     - 39.0 %
+     - +29.7 %
+     - 39.2 %
    * - inv_1
      - fall_transition
      - -1.6 %
-     - 5.0 %
+     - 5.6 %
    * - maj3_1
      - cell_rise
      - +5.0 %
-     - 9.6 %
+     - 9.7 %
    * - maj3_1
      - cell_fall
-     - +2.6 %
+     - +2.7 %
      - 7.9 %
    * - maj3_1
      - rise_transition
-     - +10.9 %
-     - 19.0 %
+     - +11.3 %
+     - 19.7 %
    * - maj3_1
      - fall_transition
-     - +5.2 %
-     - 15.4 %
+     - +5.6 %
+     - 15.5 %
 
-Over all tables the median magnitude is 8.7 % for inv_1 and 6.4 % for maj3_1, and the largest 170.5 % and 19.0 %. Input capacitances are 5 % (inv_1) to 18 % (maj3_1's B) above the kit's. inv_1's rising edge stands out: in our runs the rise slew per pF at the largest load is the same for inv_1 and maj3_1 (about 10.6 ns/pF, both driving through a 1 um pfet_01v8_hvt), while in the kit's tables it is 8.1 ns/pF for inv_1 and 9.6 ns/pF for maj3_1. So the kit's inv_1 tables disagree with its own maj3_1 tables as much as with ours. A run of the study with a standard-threshold pfet in a copy of the kit's inv_1 netlist brought the medians to -6.4 % (cell_rise) and +3.7 % (rise_transition), which points the same way but proves nothing about how the kit's tables were made.
+Over all tables the median magnitude is 9.2 % for inv_1 and 6.5 % for maj3_1, and the largest 170.8 % and 19.7 %. Input capacitances are 5 % (inv_1) to 18 % (maj3_1's B) above the kit's. Against the run of 2026-12-19, made without the kit's start-up and with the load-bound step, every median moved by 0.4 points or less, as expected at tt. inv_1's rising edge stands out. In the run of 2026-12-19, which was not repeated for these two figures, the rise slew per pF at the largest load was the same for inv_1 and maj3_1 (about 10.6 ns/pF, both driving through a 1 um pfet_01v8_hvt), while in the kit's tables it is 8.1 ns/pF for inv_1 and 9.6 ns/pF for maj3_1. So the kit's inv_1 tables disagree with its own maj3_1 tables as much as with ours. A run of that day with a standard-threshold pfet in a copy of the kit's inv_1 netlist brought the medians to -6.4 % (cell_rise) and +3.7 % (rise_transition), which points the same way but proves nothing about how the kit's tables were made.
 
 Results
 -------
 
-The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs. The CI run of this issue characterises every cell again and sign-off's rebuilt check holds the committed views equal to the rebuilt ones (``doc/budget.rst`` names that run).
+The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs, from the characterisation of 2026-12-20 on commit 81b3b92. CI characterises every cell again, and sign-off's rebuilt check holds the committed views equal to the rebuilt ones.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +143,11 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
    * - tt_025C_1v80
      - hcg_inv_1
      - A
-     - 77.6
-     - 48.7
-     - 143.9
-     - 71.3
-     - 7.01
+     - 77.7
+     - 48.9
+     - 143.8
+     - 71.2
+     - 7.04
      - 2.58
    * - tt_025C_1v80
      - sky130_fd_sc_hd__inv_1
@@ -143,19 +161,19 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
    * - ss_100C_1v60
      - hcg_inv_1
      - A
-     - 98.5
-     - 72.1
-     - 185.3
+     - 98.9
+     - 72.4
+     - 185.7
      - 111.9
-     - 5.90
+     - 5.93
      - 2.54
    * - ss_100C_1v60
      - sky130_fd_sc_hd__inv_1
      - A
      - 121.4
      - 93.5
-     - 143.4
-     - 99.4
+     - 143.3
+     - 99.3
      - 5.55
      - 2.24
    * - tt_025C_1v80
@@ -163,10 +181,10 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - A
      - 57.7
      - 74.4
-     - 34.2
+     - 34.1
      - 27.5
-     - 113.31
-     - 7.75
+     - 113.21
+     - 7.74
    * - tt_025C_1v80
      - sky130_fd_sc_hd__buf_8
      - A
@@ -174,7 +192,7 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - 107.1
      - 31.9
      - 25.4
-     - 105.16
+     - 105.15
      - 7.01
    * - ss_100C_1v60
      - hcg_buf_8
@@ -183,51 +201,51 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - 102.5
      - 47.2
      - 39.3
-     - 91.62
+     - 91.54
      - 7.61
    * - ss_100C_1v60
      - sky130_fd_sc_hd__buf_8
      - A
      - 139.3
      - 188.0
-     - 52.4
-     - 42.7
+     - 52.3
+     - 42.6
      - 87.46
      - 6.86
    * - tt_025C_1v80
      - hcg_maj3_1
      - A
-     - 160.5
+     - 160.7
      - 304.3
      - 157.0
      - 134.8
-     - 27.05
-     - 3.22
+     - 27.47
+     - 3.23
    * - tt_025C_1v80
      - hcg_maj3_1
      - B
-     - 164.4
-     - 309.5
-     - 155.0
-     - 128.7
-     - 27.78
+     - 164.6
+     - 309.8
+     - 154.9
+     - 128.6
+     - 28.20
      - 3.81
    * - tt_025C_1v80
      - hcg_maj3_1
      - C
-     - 153.1
-     - 274.0
+     - 153.3
+     - 274.1
      - 157.5
-     - 136.3
-     - 24.40
+     - 136.5
+     - 24.51
      - 1.66
    * - tt_025C_1v80
      - sky130_fd_sc_hd__maj3_1
      - A
-     - 193.9
+     - 193.8
      - 382.5
-     - 118.5
-     - 98.9
+     - 118.4
+     - 98.8
      - 28.22
      - 2.75
    * - tt_025C_1v80
@@ -235,7 +253,7 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - B
      - 188.3
      - 373.7
-     - 119.2
+     - 119.1
      - 106.9
      - 25.46
      - 2.54
@@ -243,7 +261,7 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - sky130_fd_sc_hd__maj3_1
      - C
      - 198.2
-     - 392.2
+     - 392.1
      - 118.4
      - 100.1
      - 29.00
@@ -251,83 +269,83 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
    * - ss_100C_1v60
      - hcg_maj3_1
      - A
-     - 251.1
-     - 452.9
-     - 213.7
-     - 203.8
-     - 21.55
+     - 251.5
+     - 453.1
+     - 214.3
+     - 204.0
+     - 21.98
      - 3.15
    * - ss_100C_1v60
      - hcg_maj3_1
      - B
-     - 258.8
-     - 463.0
-     - 209.0
-     - 191.9
-     - 22.33
-     - 3.73
+     - 259.2
+     - 463.6
+     - 209.5
+     - 192.2
+     - 22.78
+     - 3.74
    * - ss_100C_1v60
      - hcg_maj3_1
      - C
-     - 237.0
-     - 411.1
-     - 215.9
-     - 206.0
-     - 19.59
+     - 237.5
+     - 411.4
+     - 216.5
+     - 206.5
+     - 19.69
      - 1.62
    * - ss_100C_1v60
      - sky130_fd_sc_hd__maj3_1
      - A
-     - 359.9
+     - 359.8
      - 830.5
-     - 195.0
-     - 218.2
+     - 194.9
+     - 218.1
      - 21.82
      - 2.63
    * - ss_100C_1v60
      - sky130_fd_sc_hd__maj3_1
      - B
-     - 346.2
+     - 346.1
      - 832.6
-     - 201.1
-     - 213.3
+     - 201.0
+     - 213.2
      - 20.10
      - 2.45
    * - ss_100C_1v60
      - sky130_fd_sc_hd__maj3_1
      - C
-     - 365.9
-     - 847.0
-     - 195.0
+     - 365.8
+     - 846.9
+     - 194.9
      - 193.2
      - 23.26
      - 2.96
    * - tt_025C_1v80
      - hcg_maj3_4
      - A
-     - 188.0
+     - 187.9
      - 464.7
-     - 91.9
-     - 137.4
-     - 70.51
+     - 92.0
+     - 137.6
+     - 71.62
      - 3.18
    * - tt_025C_1v80
      - hcg_maj3_4
      - B
-     - 190.5
-     - 465.5
-     - 89.9
-     - 137.4
-     - 70.78
+     - 190.6
+     - 465.6
+     - 90.0
+     - 137.6
+     - 71.88
      - 3.49
    * - tt_025C_1v80
      - hcg_maj3_4
      - C
      - 179.6
-     - 431.5
-     - 93.2
-     - 137.6
-     - 67.43
+     - 431.4
+     - 93.3
+     - 137.9
+     - 68.25
      - 1.67
    * - tt_025C_1v80
      - sky130_fd_sc_hd__maj3_4
@@ -342,7 +360,7 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - sky130_fd_sc_hd__maj3_4
      - B
      - 166.3
-     - 326.7
+     - 326.6
      - 56.5
      - 70.6
      - 58.60
@@ -361,27 +379,27 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - A
      - 315.3
      - 696.0
-     - 142.8
-     - 201.9
-     - 50.70
-     - 3.10
+     - 143.0
+     - 202.2
+     - 55.30
+     - 3.11
    * - ss_100C_1v60
      - hcg_maj3_4
      - B
      - 320.5
-     - 700.1
-     - 140.8
-     - 198.0
-     - 51.05
-     - 3.41
+     - 700.5
+     - 141.0
+     - 198.3
+     - 55.72
+     - 3.42
    * - ss_100C_1v60
      - hcg_maj3_4
      - C
      - 299.6
-     - 649.5
-     - 145.7
-     - 203.7
-     - 48.88
+     - 649.4
+     - 145.9
+     - 204.3
+     - 52.89
      - 1.63
    * - ss_100C_1v60
      - sky130_fd_sc_hd__maj3_4
@@ -405,8 +423,8 @@ The datasheets (``views/datasheets/``) set each cell beside its kit counterpart 
      - sky130_fd_sc_hd__maj3_4
      - C
      - 372.4
-     - 633.5
+     - 633.4
      - 103.6
-     - 114.3
-     - 54.21
+     - 114.2
+     - 54.20
      - 5.00

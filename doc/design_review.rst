@@ -207,10 +207,35 @@ Before the placer and router were built, one reviewer with only the specificatio
      - the at-limit cases are built across the gap, and a same-row pair needs four pitches
      - ``tests/tcl/place.test`` (the R13 cases above)
 
+Characterisation repairs
+------------------------
+
+The review of the first characterised cells (a clean clone at 7cb0ecf) found two faults in the characterisation that every later figure would build on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - hcg_inv_1 at tt, 10 ps input slew and 181.3 fF: the rising output's window ended 5.1 ns after the input edge while the load was still charging, and the supply current at its end was subtracted over the whole window as leakage, so the Liberty gave -0.68 fJ where a full window gives several fJ (hcg_maj3_1: -1.35 fJ)
+     - medium
+     - an energy window closes only once the output is within 1 % of its rail and the supply current within 1 nA of the operating point of the new input state, and the next input edge starts after that; the window grows point by point up to a stated limit, and the leakage subtracted is the operating point's
+     - ``tests/tcl/characterise.test``: energies of hcg_inv_1 and hcg_maj3_1 at the largest load and fastest slew, and in the middle of the table, against a batch run with windows four times as long (energy-largest-load-*, energy-middle-*); the window's closing time on an RC step against the hand figures (window-current-by-hand, window-output-by-hand); the window verdict just inside and just past its guard, at its limit and with a missing or garbled time
+   * - R21
+     - the characteriser's ngspice sessions started without the kit's initialisation (``set ngbehavior=hsa``, ``set ng_nomodcheck``), so BSIM4's parameter check clamped A2 and A1 and hcg_inv_1's rise at ff, -40 C, 10 ps and 181.3 fF came out 985.3 ps against 925.6 ps with it; the project had blamed sign-off's reference in two 'tool:' rows
+     - high
+     - every ngspice process of the project starts with the kit's spinit, read from the kit by ``characterise/spiceinit.tcl`` (sessions send its lines, batch runs find it as ``.spiceinit`` in their run folder); the two 'tool:' rows and their stand-in tests are gone
+     - ``tests/tcl/characterise.test`` (ff-start-up): that point from a session lies within 1 % of a plain batch run with the kit's start-up, and a copy of the characteriser patched to start without it (``tests/cases/characterise/session_without_init.patch``) lies more than 1 % away; the arcs check of ``signoff run`` with no 'tool:' row
+
 Found while building
 --------------------
 
-The generator as built met four more faults, each fixed at its cause:
+The generator and the characteriser as built met six more faults, each fixed at its cause:
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +256,9 @@ The generator as built met four more faults, each fixed at its cause:
    * - an mcon of a net beside its own pin's landing cost only history, so the router kept it and never moved the net in its way
      - a path that reaches its pin through such an mcon is refused in the search
      - ``tests/tcl/route.test`` (mcon cases on hcg_inv_4, which routed wrong before the fix)
+   * - with windows that close at 1 nA (finding R20), hcg_maj3_1's window after input A falls (B low, C high) stays open about 50 ns at every corner, because the inner node of the off nfet stack is pulled to -0.34 V and recovers by leakage alone; a window of the old fixed length cannot hold it
+     - the window grows point by point (its first length from what the neighbouring points needed, then doubled until it closes) up to 400 ns, past which the point fails with a message
+     - ``tests/tcl/characterise.test``: the window verdict at its guard and its limit, and hcg_maj3_1's energies against windows four times as long
+   * - those windows at a largest step of 1 ps, which the smallest loads had needed to hold delay and slew within 1 % of a 1 ps run, cost about 65,000 steps a point, and an hcg_maj3_1 job at tt took 500 s against 132 s
+     - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s
+     - ``tests/tcl/characterise.test``: one table point of hcg_inv_1, hcg_buf_8 and hcg_maj3_1 within 1 % of a 1 ps run (finding R11)

@@ -120,7 +120,7 @@ On the kit's dlxtp_1 at tt, with the kit's slew thresholds and 10 ps edges, this
 Figures
 -------
 
-From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of this commit's run (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C):
+From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of the run of 2026-12-20 on commit 81b3b92 (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C):
 
 .. list-table::
    :header-rows: 1
@@ -129,22 +129,22 @@ From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from 
      - hcg_dlxtp_1
      - the kit's dlxtp_1
    * - D to Q rise and fall (ps)
-     - 318.7, 324.7
+     - 318.8, 325.2
      - 362.1, 243.5
    * - GATE to Q rise and fall (ps)
-     - 280.9, 333.6
+     - 281.0, 334.0
      - 345.3, 288.5
    * - Setup, hold (ps)
-     - 150.3, -79.0
+     - 150.3, -79.3
      - 194.8, -25.7
    * - Least GATE pulse (ps)
-     - 88.7
+     - 89.2
      - 194.9
    * - Energy of a rising and a falling Q through D (fJ)
-     - 99.75
+     - 99.94
      - 40.88
    * - D and GATE capacitance (fF)
-     - 33.42, 12.24
+     - 33.41, 12.24
      - 1.77, 1.75
    * - Area (um²)
      - 60.996
@@ -152,7 +152,7 @@ From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from 
 
 The latch is about as fast as the kit's but takes four times its area and 2.4 times its energy, and its D pin is 19 times as heavy as the kit's. D is the source of the write gates of n0 and n2, so the charge that moves those nodes, and the current of the ring that fights them while they flip, flow through D's pin; this reading has not been split out by simulation, and a buffer on D is a choice for the sizing issue. The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule; the stored-value test on the kit's cell is compared with its table in the section above.
 
-At ff, signoff's arcs check reads one point of the D to Q rise (23 ps, 181.3 fF) from a transient saved at a 75 ps step and finds 1088 ps against the table's 1146 ps; its own deck, measured with ``meas`` at a 1 ps step, gives 1145.9 ps. The item is a ``tool:`` row in ``signoff/pending``, and ``tests/tcl/characterise.test`` (ff-latch-point) repeats the 1 ps run in its stead.
+At ff, -40 C the D to Q rise at 23 ps and 181.3 fF now reads 1087 ps in the table and 1089 ps in sign-off's arcs check. The table gave 1146 ps before the characteriser's sessions started with the kit's own initialisation (finding R21, ``doc/characterisation.rst``).
 
 Not built yet
 -------------

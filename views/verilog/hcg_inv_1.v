@@ -18,7 +18,7 @@ module hcg_inv_1 (
 
     // delays of the Liberty at an input slew of 0.0230506 ns and a load of 0.01032 pF
     specify
-        (A => Y) = (0.0776, 0.0487);
+        (A => Y) = (0.0777, 0.0489);
     endspecify
 endmodule
 `endcelldefine

@@ -22,9 +22,9 @@ module hcg_maj3_1 (
 
     // delays of the Liberty at an input slew of 0.0230506 ns and a load of 0.01032 pF
     specify
-        (A => X) = (0.1605, 0.3043);
-        (B => X) = (0.1644, 0.3095);
-        (C => X) = (0.1531, 0.2740);
+        (A => X) = (0.1607, 0.3043);
+        (B => X) = (0.1646, 0.3098);
+        (C => X) = (0.1533, 0.2741);
     endspecify
 endmodule
 `endcelldefine

@@ -22,9 +22,9 @@ module hcg_maj3_4 (
 
     // delays of the Liberty at an input slew of 0.0230506 ns and a load of 0.01032 pF
     specify
-        (A => X) = (0.1880, 0.4647);
-        (B => X) = (0.1905, 0.4655);
-        (C => X) = (0.1796, 0.4315);
+        (A => X) = (0.1879, 0.4647);
+        (B => X) = (0.1906, 0.4656);
+        (C => X) = (0.1796, 0.4314);
     endspecify
 endmodule
 `endcelldefine

@@ -8,15 +8,8 @@ if [ ! -f "$library" ]; then
 fi
 command -v ngspice >/dev/null || { echo "ngspice not found" >&2; exit 1; }
 
-# ngspice reads .spiceinit from its working folder and writes bsim4v5.out
-# there, so it runs in a scratch folder.
 root=$(cd "$here/../../.." && pwd)
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-if ! tclsh "$root/characterise/spiceinit.tcl" "$work"; then
-    echo "could not write the kit's ngspice start-up into $work/.spiceinit" >&2
-    exit 1
-fi
+. "$root/studies/run_folder.sh"
 status=0
 
 # run_deck DECK PREFIX runs $here/DECK.sp into $work/DECK.log, sets status=1

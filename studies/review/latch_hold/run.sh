@@ -3,14 +3,9 @@
 set -euo pipefail
 cd "$(dirname "$0")"
 here=$(pwd)
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
+root=$(cd "$here/../../.." && pwd)
+. "$root/studies/run_folder.sh"
 
-# The kit's start-up, one thread and a fixed seed, read by ngspice from its working folder
-if ! tclsh "$here/../../../characterise/spiceinit.tcl" "$work"; then
-    echo "could not write the kit's ngspice start-up into $work/.spiceinit" >&2
-    exit 1
-fi
 (cd "$work" && OMP_THREAD_LIMIT=1 ngspice -b "$here/latch_hold.sp" > "$work/latch_hold.out" 2>&1)
 
 # Q never rises at the low bracket, so its "when" measure fails there by design.

@@ -3,15 +3,7 @@
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
-
-# ngspice reads .spiceinit from its working folder and writes bsim4v5.out
-# there, so it runs in a scratch folder.
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-if ! tclsh "$root/characterise/spiceinit.tcl" "$work"; then
-    echo "could not write the kit's ngspice start-up into $work/.spiceinit" >&2
-    exit 1
-fi
+. "$root/studies/run_folder.sh"
 
 status=0
 for deck in case1_shared_gate case1_split_gate case1_sensitivity case5_dual_node; do

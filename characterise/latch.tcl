@@ -229,6 +229,8 @@ proc char::latch::edge_pair {sessionName description vdd pin rests triggers slew
         $pin Q $vdd $load rise $triggers [list $high $low] [char::settle_guess $load 1 $needed]]
 }
 
+# One layout as settled_edges takes it: the sequence of the inputs turned
+# into the deck's parameters, with the load
 proc char::latch::pair_shape {description vdd slew load layout settle_1 settle_2} {
     set shape [{*}$layout $settle_1 $settle_2]
     set parameters [trial $description $vdd $slew $slew [dict get $shape sequence]]

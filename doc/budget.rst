@@ -6,7 +6,7 @@ CI must end within 60 minutes. ``.ci/run`` prints the wall time of each stage, a
 Stages so far
 -------------
 
-The times below come from one run of ``bash .ci/run`` on a clean clone of main (commit baac441) with an empty HOME, on this project's 8-core machine (2026-12-19), with hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1, hcg_maj3_4 and hcg_dlxtp_1 in the library and hcg_inv_4, hcg_buf_2, hcg_maj3_8 and the finger-limit case ``limits_1`` as extra drives. The CPU and memory figures of the characterisation are the line that GNU time prints in that run; no other stage was timed for CPU or memory in it.
+The times below come from one run of ``bash .ci/run`` on a clean clone of main (commit 7411ea4) with an empty HOME, on this project's 8-core machine (2026-12-20), with hcg_inv_1, hcg_tap_1, hcg_buf_8, hcg_maj3_1, hcg_maj3_4 and hcg_dlxtp_1 in the library and hcg_inv_4, hcg_buf_2, hcg_maj3_8 and the finger-limit case ``limits_1`` as extra drives. ``.ci/run`` runs the README's two commands, ``make -j8`` and ``make check``. The CPU and memory figures of ``make`` are the line that GNU time prints in that run; no other stage was timed for CPU or memory in it.
 
 .. list-table::
    :header-rows: 1
@@ -16,45 +16,40 @@ The times below come from one run of ``bash .ci/run`` on a clean clone of main (
      - CPU time
      - Peak memory
      - Note
-   * - install (apt and pip)
-     - 16 s
-     -
-     -
-     - most of it is ``apt-get update``
-   * - build (``make -j8``)
+   * - install (apt)
      - 5 s
      -
      -
-     - one Magic process for each cell and extra drive, placement and routing included
-   * - characterise (``make -j8 characterise``)
-     - 1355 s
-     - 6942 s user, 163 s system
-     - 106 MiB (the largest process)
-     - 25 jobs (five cells at five corners), then Liberty, Verilog and datasheets. The five latch jobs, with their setup, hold and pulse searches, are started first and were the last to finish in this run
+     - the system packages only; ``make check`` makes the Python environment
+   * - ``make -j8``
+     - 1049 s
+     - 5258 s user, 125 s system
+     - 105 MiB (the largest process)
+     - one Magic process for each cell (a few seconds), the extraction, then 25 characterisation jobs (five cells at five corners), the Liberty, Verilog and datasheets. The five latch jobs, with their setup, hold and pulse searches, set the wall time
    * - pytest
-     - 170 s
+     - 338 s
      -
      -
-     - 95 cases: the tclsh suites (placer, router, listed misses, characteriser, whose 1 ps points and the kit's latch holds take most of its time), the Magic runs of the generator, and one extraction of every built cell
+     - 95 cases, the making of ``.venv`` included: the tclsh suites (placer, router, listed misses, characteriser, whose 1 ps points, start-up comparison, long-window energies and the kit's latch holds take most of its time), the Magic runs of the generator, and one extraction of every built cell
    * - marker
-     - 1 s
+     - 0 s
      -
      -
      - ``checks/standardc.py`` on every built GDS
    * - ``signoff run signoff/hcg.toml``
-     - 28 s
+     - 35 s
      -
      -
      - drawn checks, logic, Liberty, arcs and the fault latch_dropped_contact; spec and routed stop at once, because their inputs do not exist yet
    * - drawn checks of the extra drives
-     - 41 s
+     - 56 s
      -
      -
      - ``signoff run signoff/generate.toml`` with the drawn checks only, once for each of four cells
    * - total
-     - 1616 s
+     - 1502 s
      -
      -
      -
 
-The characterisation is now the largest stage, at about 23 of the 60 minutes, and most of it is the latch. The stages that the plan expects to add (the strike bench over five corners and 200 samples, the routed block, and the remaining fault runs) are not built yet, so their estimates still stand as the plan gives them. The flip-flop's jobs, with setup, hold and removal searches, have not been timed.
+The characterisation is the largest stage, at about 17 of the 60 minutes, and most of it is the latch. It took 1328 s of wall time and 6806 s of CPU at 7cb0ecf. The energy windows that now close at 1 nA of the operating point (finding R20) made some windows about 65 ns long, and the change of simulator options that came with them (``trtol=0.05`` with a 20 ps largest step, ``doc/characterisation.rst``) more than paid for them: every combinational job is now faster than before (hcg_maj3_1 at tt 77 s against 132 s, in runs beside other work). The stages that the plan expects to add (the strike bench over five corners and 200 samples, the routed block, and the remaining fault runs) are not built yet, so their estimates still stand as the plan gives them. The flip-flop's jobs, with setup, hold and removal searches, have not been timed.

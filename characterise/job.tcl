@@ -96,6 +96,12 @@ proc char::arc_state {description arc level} {
     return $state
 }
 
+# An arc's supply currents at the operating points of its states with the
+# pin low and high, from the operating_points of the job
+proc char::arc_rests {operating description arc} {
+    return [lmap level {0 1} {dict get $operating [arc_state $description $arc $level] supply}]
+}
+
 # One transient, returning its measured values. ngspice now and then stops
 # at a breakpoint with "timestep too small"; the same run with a slightly
 # smaller or larger largest step goes through.
@@ -192,9 +198,9 @@ proc char::settled_edges {sessionName label layout pin output vdd load first tri
         set commands [concat [edge_measures $pin $output $vdd $first {*}$triggers $windows $inputs] \
             [window_checks $output $vdd $windows $rests $rails]]
         set values [transient session $label $parameters $stop $commands $options::largest_step_ps]
-        set figures [edge_figures $values $vdd $load $first $windows $rests $label]
         lassign [window_verdict $values $windows $starts $settles $label] needs next
         if {$next eq $settles} {
+            set figures [edge_figures $values $vdd $load $first $windows $rests $label]
             lassign $windows from_1 to_1 from_2 to_2
             dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]
             dict set figures settle $needs
@@ -347,7 +353,7 @@ proc char::run {description corner_name netlist result_path} {
 
     set tables {}
     foreach arc [dict get $description arcs] {
-        set rests [lmap level {0 1} {dict get $operating [arc_state $description $arc $level] supply}]
+        set rests [arc_rests $operating $description $arc]
         lappend tables [dict create arc $arc points [table [dict get $result loads] [list point session $description $arc $vdd $rests]]]
     }
     dict set result tables $tables

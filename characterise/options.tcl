@@ -20,11 +20,11 @@ namespace eval char::options {
     # new state's operating point, for at least settle_guard_ns before the
     # window's end. The first settle time after a ramp is an estimate from
     # the load, long enough for the output to cross its thresholds, since a
-    # measure that finds no crossing fails the point; a window that has not
-    # closed is doubled, and past
-    # longest_settle_ns the point fails. Floating nodes of a series stack
-    # can hold the supply current above its operating point for 50 ns after
-    # the edge (hcg_maj3_1, input falling), so the limit is well above that.
+    # measure that finds no crossing fails the point. A window that has not
+    # closed is doubled, and past longest_settle_ns the point fails.
+    # Floating nodes of a series stack can hold the supply current above its
+    # operating point for 50 ns after the edge (hcg_maj3_1, input falling),
+    # so the limit is well above that.
     variable start_ns 0.1
     variable settle_ns 2.0
     variable settle_ns_per_pf 60.0

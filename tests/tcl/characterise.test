@@ -164,8 +164,7 @@ test latch-figures-larger "setup and hold take the larger of D rising and fallin
 # supply currents at the operating points of an arc's states, pin low and high
 proc rests {sessionName description arc vdd} {
     upvar 1 $sessionName session
-    set points [char::operating_points session $description $vdd]
-    return [lmap level {0 1} {dict get $points [char::arc_state $description $arc $level] supply}]
+    return [char::arc_rests [char::operating_points session $description $vdd] $description $arc]
 }
 
 # one table point of each family against a 1 ps step
@@ -216,8 +215,7 @@ proc ff_session_delay {root} {
         char::write_deck @DECK@ $description [char::corners::find ff_n40C_1v95] @NETLIST@
         set session [char::session::start @DECK@]
         set arc [lindex [dict get $description arcs] 0]
-        set points [char::operating_points session $description 1.95]
-        set rests [lmap level {0 1} {dict get $points [char::arc_state $description $arc $level] supply}]
+        set rests [char::arc_rests [char::operating_points session $description 1.95] $description $arc]
         set point [char::point session $description $arc 1.95 $rests 0.01 0.181284]
         char::session::close_session $session
         puts "delay = [dict get $point rise delay]"

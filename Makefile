@@ -136,7 +136,7 @@ test: $(VENV)/ready
 	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
 
 marker: all drives-built $(VENV)/ready
-	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds $(DRIVE_BUILD)/gds/*.gds,marker)
+	$(call TIMED,$(PYTHON) checks/standardc.py $(BUILD)/gds/*.gds $(DRIVE_BUILD)/gds/*.gds && $(PYTHON) checks/implants.py $(BUILD)/gds/*.gds $(DRIVE_BUILD)/gds/*.gds,marker)
 
 signoff: all
 	$(call TIMED,signoff run signoff/hcg.toml,signoff)

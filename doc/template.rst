@@ -83,7 +83,7 @@ The n-well edge and the nfet finger limit are the plan's values. The pfet finger
 The tap
 -------
 
-hcg_tap_1 is one site wide. It holds a substrate tap to VGND below the well edge and an n-well tap to VPWR above it, each 0.19 wide, so that two taps side by side keep the 0.27 tap spacing. Its implants are the reverse of a logic cell's: psdm from y = 0 to 2.00 and nsdm from 2.76 to 5.10. The 0.38 gaps to 2.38 keep them clear of the same implant in the next cell, which fills its half up to the well edge.
+hcg_tap_1 is one site wide. It holds a substrate tap to VGND below the well edge and an n-well tap to VPWR above it, each 0.19 wide, so that two taps side by side keep the 0.27 tap spacing. Its implants are the reverse of a logic cell's in the middle of the cell: psdm from y = 0.58 to 2.00 and nsdm from 2.76 to 4.52. The 0.38 gaps to 2.38 keep them clear of the same implant in the next cell, which fills its half up to the well edge. Along each rail edge the tap keeps a band 0.58 tall of the row's own implant (nsdm from 0 to 0.58, psdm from 4.52 to 5.10, each above the implants' least area on its own), and its tap diffusions stop 0.13 short of the bands (0.71 to 1.875 and 2.885 to 4.39, with three and four contacts against four and five before). Without the bands, a tap placed diagonally next to a tap in the neighbouring row met it at one corner point, nsdm to nsdm and psdm to psdm, which breaks the 0.38 width and spacing of both implants; sign-off's abutment array found this once the latch became 32 sites wide.
 
 As in the kit's ``tapvpwrvgnd_1``, the tap has only VPWR and VGND as ports, because its wells are tied inside the cell. Every other cell has VPWR, VGND, VPB and VNB, with VPB labelled on the n-well and VNB on the p-well.
 

@@ -98,8 +98,9 @@ proc hcg::set_outline {cell width kind} {
     if {$kind eq "tap"} {
         property LEFclass "CORE WELLTAP"
         property MASKHINTS_STDCELL 0 0 $w $h
-        property MASKHINTS_PSDM 0 0 $w [template::u $hcg::template::tap_psdm_top]
-        property MASKHINTS_NSDM 0 [template::u $hcg::template::tap_nsdm_bottom] $w $h
+        set band [template::u $hcg::template::tap_edge_band]
+        property MASKHINTS_PSDM 0 $band $w [template::u $hcg::template::tap_psdm_top] 0 [expr {$h - $band}] $w $h
+        property MASKHINTS_NSDM 0 0 $w $band 0 [template::u $hcg::template::tap_nsdm_bottom] $w [expr {$h - $band}]
     } else {
         property LEFclass CORE
         property MASKHINTS_NSDM 0 0 $w $edge
@@ -119,7 +120,7 @@ proc hcg::paint_tap {width} {
     set half_cut [expr {$hcg::template::cut / 2.0}]
     set grid $hcg::template::grid
 
-    set pbottom $hcg::template::ndiff_bottom
+    set pbottom [expr {$hcg::template::tap_edge_band + $hcg::template::tap_band_clearance}]
     set ptop [expr {$hcg::template::tap_psdm_top - $grow}]
     paint_box psubdiff [expr {$x - $half}] $pbottom [expr {$x + $half}] $ptop
     set cuts [lmap y [place::cut_stack [template::u $pbottom] [template::u $ptop] [template::u $end] [template::u $end]] {expr {$y * $grid}}]
@@ -129,7 +130,7 @@ proc hcg::paint_tap {width} {
     paint_box locali [expr {$x - $half_cut}] 0 [expr {$x + $half_cut}] [expr {[lindex $cuts end] + $half_cut + $li_over}]
 
     set nbottom [expr {$hcg::template::tap_nsdm_bottom + $grow}]
-    set ntop $hcg::template::pdiff_top
+    set ntop [expr {$hcg::template::height - $hcg::template::tap_edge_band - $hcg::template::tap_band_clearance}]
     paint_box nsubdiff [expr {$x - $half}] $nbottom [expr {$x + $half}] $ntop
     set cuts [lmap y [place::cut_stack [template::u $nbottom] [template::u $ntop] [template::u $end] [template::u $end]] {expr {$y * $grid}}]
     foreach y $cuts {

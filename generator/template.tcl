@@ -63,12 +63,18 @@ namespace eval hcg::template {
     variable node_separation 1.38
 }
 
-# the tap: implants kept 0.38 um from the same implant in the next cell
+# the tap: implants kept 0.38 um from the same implant in the next cell,
+# and a band of the row's own implant along each rail edge, so that a tap
+# diagonally next to a tap in the neighbouring row makes no checkerboard;
+# a band alone meets the implants' least area (0.265 um2), and the tap
+# diffusions end 0.13 um from it (nsd.7, psd.7)
 namespace eval hcg::template {
     variable tap_width        0.19
     variable implant_over_tap 0.125
     variable tap_psdm_top     2.00
     variable tap_nsdm_bottom  2.76
+    variable tap_edge_band    0.58
+    variable tap_band_clearance 0.13
 }
 
 # Magic internal units (0.005 um with magscale 1 2) are the manufacturing grid

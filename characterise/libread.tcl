@@ -196,3 +196,19 @@ proc char::libread::bracket {index value} {
     set b [lindex $index [expr {$i + 1}]]
     return [list $i [expr {$i + 1}] [expr {($value - $a) / double($b - $a)}]]
 }
+
+# An input pin's capacitance from a Liberty file, refused above a limit (pF)
+proc char::libread::pin_capacitance_within {path cell pin limit} {
+    set pins [dict get [cell $path $cell] pins]
+    if {![dict exists $pins $pin]} {
+        error "$path: cell $cell has no input pin $pin"
+    }
+    set value [dict get $pins $pin]
+    if {![string is double -strict $value]} {
+        error "$path: the capacitance of $cell/$pin is not a number: $value"
+    }
+    if {$value > $limit} {
+        error [format "%s: %s/%s has %.4f fF, above the limit of %.4f fF" $path $cell $pin [expr {$value * 1e3}] [expr {$limit * 1e3}]]
+    }
+    return $value
+}

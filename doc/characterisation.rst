@@ -10,7 +10,7 @@ A job is one cell at one corner. The latch has a job of its own (``characterise/
 
 In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has an energy window from the start of its input ramp, and the next edge starts only once that window has closed: the output is within 1 % of its rail and the supply current within 1 nA of the current at the operating point of the new input state, which the job finds first with ``op`` for every input state. A point's first window is the longer of an estimate (2 ns plus 60 ns per pF of load per drive after the ramp, which leaves the output time to cross its thresholds, since a delay measure that finds no crossing fails the point) and 1.25 times what its neighbours in the table needed (the same load at the previous slew, the previous load at this slew). After the transient, ngspice finds the last time in each window at which either bound was broken. A window that did not close at least 20 ps before its end is doubled and the point runs again, and a window that would grow past 400 ns fails the point with a message that names it.
 
-Most windows close within a few ns, but a series stack can hold them open far longer. When hcg_maj3_1's input A falls with B low and C high, the inner node of the off nfet stack is pulled to about -0.34 V through the gate capacitance and recovers only by leakage, so the supply current stays more than 1 nA above its operating point for about 50 ns at every corner (53 ns at tt, 55 ns at ss). Those windows are about 65 ns long. The latch's windows after a falling D close about 18 ns after the edge at the least load.
+Most windows close within a few ns, but a series stack can hold them open far longer. When hcg_maj3_1's input A falls with B low and C high, the inner node of the off nfet stack is pulled to about -0.34 V through the gate capacitance and recovers only by leakage, so the supply current stays more than 1 nA above its operating point for about 50 ns at every corner (53 ns at tt, 55 ns at ss). Those windows are about 65 ns long. The 38-transistor latch's windows close 1.25 ns (Q rising) and 1.55 ns (Q falling) after a D edge of 10 ps at the least load, at tt (run of 2026-12-20).
 
 The session module (``characterise/session.tcl``) handles the three hazards of pipe mode that the design review found (finding R6): every point starts with ``destroy all``, any line that starts with "Error" or "could not find" fails the point and restarts the session, and the temperature is a deck parameter (``.option temp={tempc}``). ngspice now and then stops at a breakpoint with "timestep too small" (seen at t2 = 3.4225 ns with a 1 ps step, while 3.40 and 3.45 ns ran); such a transient is run again with its largest step 10 % smaller, then 10 % larger, before the point fails.
 

@@ -232,10 +232,75 @@ The review of the first characterised cells (a clean clone at 7cb0ecf) found two
      - every ngspice process of the project starts with the kit's spinit, read from the kit by ``characterise/spiceinit.tcl`` (sessions send its lines, batch runs find it as ``.spiceinit`` in their run folder); the two 'tool:' rows and their stand-in tests are gone
      - ``tests/tcl/characterise.test`` (ff-start-up): that point from a session lies within 1 % of a plain batch run with the kit's start-up, and a copy of the characteriser patched to start without it (``tests/cases/characterise/session_without_init.patch``) lies more than 1 % away; the arcs check of ``signoff run`` with no 'tool:' row
 
+The latch's D input stage
+-------------------------
+
+Finding R17 came with the plan's change of the latch's D input stage. While the stage was being built, one reviewer with only the specification and the plan looked for faults in it on a schematic of their own, and found R30 to R33. Their decks are not part of the project. R30's failing case is reproduced by ``studies/latch/pairs/drivers_sf_n40C_1v60.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - D into one inverter whose output db feeds the write gates of n1 and n3 and a true-value inverter for n0 and n2, every device 0.42 um, tt, a 1 stored, D = 0 with GATE high for 2 ns: db loses to the ring's nfets and stays near 0.19 V, so the true-value inverter writes the old 1 back and Q stays high; a width chosen at the slow corners fails at two Liberty corners (a db pfet of 1.4 um needed at tt, 1.6 um at ff, -40 C, 1.95 V)
+     - high
+     - D drives one inverter (da); da drives dt, which writes n0 and n2, and dc, which no write gate loads; dc drives db, which writes n1 and n3 (38 transistors)
+     - ``studies/latch/write``: both values written and read back at the five Liberty corners and at sf and fs at 1.60 V, 100 C and -40 C with every write device at 0.42 um; the logic and arcs checks of ``signoff run`` on the extracted latch
+   * - R30
+     - with D equal to the stored value, dt (1 stored) or db (0 stored) is high and held by its 0.42 um pfet; 100 fC on its nfet drain pulls it to about -0.73 V, both of its write gates' nfets open, and the schematic latch flips at sf, 1.60 V, -40 C (the reviewer's least flipping charge: 90 to 100 fC there, 100 to 150 fC at sf, 1.80 V, 25 C and at ss, ff and tt at 1.60 V, -40 C). The planned strike bench strikes control nets with D opposite only, and at the five Liberty corners, so it would pass
+     - high
+     - one driver for each write gate, so that a struck driver opens one gate and disturbs one node (the reviewer's stage: D into one inverter, whose output drives the two true-value drivers and a second inverter for the two inverse drivers; 42 transistors). Not built: the plan and the issue name two drivers, and none of 41 orders of the 42-transistor latch tried at 31 sites routed. Wider drivers only move the threshold (1.26 um fails at 200 fC)
+     - ``tests/tcl/misses.test`` (latch-driver-strike, a listed miss): the input stage deck at sf, 1.60 V, -40 C must see no upset; ``studies/latch/pairs``: no upset at ss, 1.60 V, 100 C up to 150 fC with D equal or opposite; the strike bench, when built, strikes each driver's output with D equal too (``signoff/pending``)
+   * - R31
+     - the write study fixes the write devices at 0.42 um but not the core: with 0.42 um drivers a 0.60 um core never writes a 1 at ss and fs, 1.60 V, 100 C, and a 0.70 um core fails at tt, so a sizing run that widens the core would break the write while the study still passes
+     - medium
+     - the write study runs on the sized widths, and a failed write is a stored-state check with a large penalty in the sizing cost
+     - ``studies/latch/write``: the margin deck's 0.64 um core row reports that not even the first value is stored; the sizing rows of ``signoff/pending`` (not built)
+   * - R32
+     - the write study names no GATE pulse and no mismatch: in 40 mismatch copies at ss_mm, 1.60 V, 100 C, 2 fail to write with 0.3 ns GATE pulses, and the time to write a 1 spreads from 167 to 243 ps
+     - low
+     - run the write study with GATE pulses of the Liberty's least pulse width, and with the 200 mismatch samples at the worst write corner of the final verification
+     - ``sizing:corners:all_65`` in ``signoff/pending`` (not built)
+   * - R33
+     - a stage in which D drives two inverters (the db driver and the inverter for dt) puts about 2.2 fF on D on schematic and an estimated 2.95 fF after extraction, and the db driver cannot be widened without passing 3 fF (3.34 fF on schematic at 0.84 um); built first, that stage measured 3.64 fF on the extracted layout at tt
+     - low
+     - D drives one inverter, and a second inverter gives the unloaded dc for the db driver, so the drivers' widths are free
+     - ``tests/tcl/characterise.test`` (latch-d-capacitance): D at most 3 fF in the tt Liberty of the extracted latch, which gives DCAP_PLACEHOLDER fF
+
+The tap's implant bands
+-----------------------
+
+The fault of the tap's implants at a diagonal abutment (the last row under "Found while building") changed the template, so the fix had a review of its own, by one reviewer with only the change's description and the plan. They drew the tap and every three-by-three arrangement of taps and logic cells with flipped rows in KLayout and ran the kit's KLayout decks on them. The bands remove the checkerboard in all 512 arrangements, where the old tap failed the 190 that hold a diagonal pair of taps. Their scripts are not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - bands 0.38 um tall with the tap diffusions ending 0.125 um inside them: the p+ tap starts at 0.505 um over an nsdm band that ends at 0.38 um, and the n+ tap ends at 4.595 um under a psdm band that starts at 4.72 um, where diffusion must keep 0.13 um from the opposite implant (nsd.7, psd.7); neither Magic's DRC, which does not see mask hints, nor the kit's KLayout decks report it
+     - high
+     - the tap diffusions end 0.13 um from the bands
+     - ``tests/test_implants.py``: every built cell keeps its diffusion and taps 0.13 um from the opposite implant (``checks/implants.py``), with cases at 0.13 um, at 0.125 and 0.129 um, overlapping, and with a missing or garbled file
+   * - R35
+     - a 0.38 um band on a single tap is 0.1748 um² of implant, under the least area of nsdm (0.265 um²) and psdm (0.255 um²); the kit's full deck with its front-end rules reports it on the tap alone, although the bands merge with the neighbours' implant in every placement
+     - low
+     - bands 0.58 um tall (0.2668 um²), which still leave three and four contacts in the tap diffusions
+     - the drc and abutment checks of ``signoff run signoff/hcg.toml`` on the tap; the least area itself is not re-measured by a project test
+
 Found while building
 --------------------
 
-The generator and the characteriser as built met six more faults, each fixed at its cause:
+The generator and the characteriser as built met eight more faults, each fixed at its cause:
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +327,9 @@ The generator and the characteriser as built met six more faults, each fixed at 
    * - those windows at a largest step of 1 ps, which the smallest loads had needed to hold delay and slew within 1 % of a 1 ps run, cost about 65,000 steps a point, and an hcg_maj3_1 job at tt took 500 s against 132 s
      - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s
      - ``tests/tcl/characterise.test``: one table point of hcg_inv_1, hcg_buf_8 and hcg_maj3_1 within 1 % of a 1 ps run (finding R11)
+   * - the latch with a D input stage of two inverters on D (36 transistors) measured 3.64 fF on D in the tt Liberty of its extracted layout, over the 3 fF limit of the latch's issue
+     - D drives one inverter, and an inverter that no write gate loads (dc) feeds the db driver (38 transistors, finding R33)
+     - ``tests/tcl/characterise.test`` (latch-d-capacitance)
+   * - once the latch was 32 sites wide, sign-off's abutment array put a tap diagonally next to a tap in the neighbouring row, and the two taps' nsdm and their neighbours' psdm met at one corner point at the shared rail (nsdm.1, nsdm.2, psdm.1 and psdm.2 at x = 25.30 um, y = 25.50 um and at x = 53.36 um, y = 30.60 um of the array)
+     - the tap keeps a 0.38 um band of the row's own implant along each rail edge, and its tap diffusions end 0.125 um inside the bands (``doc/template.rst``)
+     - the abutment check of ``signoff run signoff/hcg.toml``

@@ -207,7 +207,7 @@ MAJ3 X1 is two sites wider than the kit's: one site for the cut before the outpu
 The DICE latch trial
 --------------------
 
-The latch of the plan (32 transistors, a GATE inverter for each write gate, eight pair rows) was first tried as a test table and is now the library cell hcg_dlxtp_1 (``generator/topology/dlxtp.tcl``, ``doc/latch.rst``). It is drawn in 26 sites (11.96 um, 60.996 um2, against 12 sites and 15.014 um2 for the kit's dlxtp_1) and passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/hcg.toml``. Every sensitive pair stands at least 1.38 um apart, as the placer checks and ``checks/pairs.py`` measures on the GDS.
+The latch of the plan (a GATE inverter for each write gate and a D input stage of two independent write drivers, 38 transistors) is the library cell hcg_dlxtp_1 (``generator/topology/dlxtp.tcl``, ``doc/latch.rst``). It is drawn in 32 sites (14.72 um, 75.072 um2, against 12 sites and 15.014 um2 for the kit's dlxtp_1), one of them left empty because the router finds no way through in 31, and passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/hcg.toml``. The 31 pair rows of its table stand at least 1.38 um apart, as the placer checks and ``checks/pairs.py`` measures on the GDS; seven more pairs of the pair study do not, and are listed misses.
 
 The order that routes builds the pfet row as a copy of the nfet row with the nodes two places on. In DICE, MN0 and MP2 are both gated by n1, MN1 and MP3 by n2, MN2 and MP0 by n3 and MN3 and MP1 by n0, and every GATE inverter's nfet and pfet share GATE, so each of these columns crosses the gap with one poly line and one contact. Only the four write-gate columns are cut in the gap (GATE on the nfet, the inverter's output on the pfet). Five diffusion runs are needed, since n0 and n2 (and n1 and n3) may not share the D (or db) column and the wider output inverter stands alone, so the four cuts cost four sites. The router finishes in 5 of its 60 rounds, in about 6 s of tclsh.
 

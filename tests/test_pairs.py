@@ -88,5 +88,5 @@ def placer_distances():
 
 def test_latch_pairs_in_the_built_layout(library_build):
     results = pairs.check(library_build / "gds" / "hcg_dlxtp_1.gds", TABLE)
-    assert len(results) == 8 and all(passes for _, _, passes in results)
+    assert len(results) == 31 and all(passes for _, _, passes in results)
     assert [apart for _, apart, _ in results] == pytest.approx(placer_distances(), abs=0.001)

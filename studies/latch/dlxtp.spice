@@ -12,12 +12,12 @@ XMP3 n3 n2 vpwr vpwr pch w={w_core_p}
 XMN3 n3 n0 vgnd vgnd nch w={w_core_n}
 
 * write transmission gates
-XMNW0 n0 gate d vgnd nch w={w_write_n}
-XMPW0 n0 g0 d vpwr pch w={w_write_p}
+XMNW0 n0 gate dt vgnd nch w={w_write_n}
+XMPW0 n0 g0 dt vpwr pch w={w_write_p}
 XMNW1 n1 gate db vgnd nch w={w_write_n}
 XMPW1 n1 g1 db vpwr pch w={w_write_p}
-XMNW2 n2 gate d vgnd nch w={w_write_n}
-XMPW2 n2 g2 d vpwr pch w={w_write_p}
+XMNW2 n2 gate dt vgnd nch w={w_write_n}
+XMPW2 n2 g2 dt vpwr pch w={w_write_p}
 XMNW3 n3 gate db vgnd nch w={w_write_n}
 XMPW3 n3 g3 db vpwr pch w={w_write_p}
 
@@ -31,9 +31,16 @@ XMPG2 g2 gate vpwr vpwr pch w={w_gate_p}
 XMNG3 g3 gate vgnd vgnd nch w={w_gate_n}
 XMPG3 g3 gate vpwr vpwr pch w={w_gate_p}
 
-* D inverter
-XMND db d vgnd vgnd nch w={w_data_n}
-XMPD db d vpwr vpwr pch w={w_data_p}
+* D input stage: D drives da only; da drives dt, which writes n0 and n2,
+* and dc, which no write gate loads; dc drives db, which writes n1 and n3
+XMNDA da d vgnd vgnd nch w={w_data_n}
+XMPDA da d vpwr vpwr pch w={w_data_p}
+XMNDT dt da vgnd vgnd nch w={w_data_n}
+XMPDT dt da vpwr vpwr pch w={w_data_p}
+XMNDC dc da vgnd vgnd nch w={w_data_n}
+XMPDC dc da vpwr vpwr pch w={w_data_p}
+XMNDB db dc vgnd vgnd nch w={w_data_n}
+XMPDB db dc vpwr vpwr pch w={w_data_p}
 
 * guard gate on n0 and n2
 XMNQ2 qb n2 s1 vgnd nch w={w_guard_n}

@@ -137,6 +137,37 @@ test libread-interpolation "a value between table points is interpolated, and ed
     list [char::libread::lookup $table 0.15 0.015] [char::libread::lookup $table 0.3 0.01]
 } -result {2.5 5.0}
 
+# an input pin's capacitance against a limit
+proc one_pin_lib {name capacitance} {
+    set path [file join $::scratch $name.lib]
+    set handle [open $path w]
+    puts $handle "library (\"x\") { cell (\"c\") { area : 1.0; pin (\"D\") { direction : \"input\"; capacitance : $capacitance; } } }"
+    close $handle
+    return $path
+}
+test pin-capacitance-at-limit "a pin at exactly the limit passes" -body {
+    char::libread::pin_capacitance_within [one_pin_lib at 0.0030000] c D 0.003
+} -result 0.0030000
+test pin-capacitance-past-limit "a pin 0.0001 fF past the limit fails" -body {
+    refusal {char::libread::pin_capacitance_within [one_pin_lib past 0.0030001] c D 0.003}
+} -match glob -result {*c/D has 3.0001 fF, above the limit of 3.0000 fF}
+test pin-capacitance-missing-pin "a pin that the cell lacks fails" -body {
+    refusal {char::libread::pin_capacitance_within [one_pin_lib missing 0.001] c GATE 0.003}
+} -match glob -result {*cell c has no input pin GATE}
+test pin-capacitance-garbled "a capacitance that is not a number fails" -body {
+    refusal {char::libread::pin_capacitance_within [one_pin_lib garbled {"0.00x1"}] c D 0.003}
+} -match glob -result {*the capacitance of c/D is not a number: 0.00x1}
+test pin-capacitance-missing-file "a missing Liberty fails" -body {
+    refusal {char::libread::pin_capacitance_within [file join $::scratch absent.lib] c D 0.003}
+} -match glob -result {no Liberty at */absent.lib}
+
+# The latch's D input loads its driver like an ordinary cell input: at most
+# 3 fF at tt, from the Liberty that make characterise wrote.
+test latch-d-capacitance "hcg_dlxtp_1's D is at most 3 fF at tt" -body {
+    set value [char::libread::pin_capacitance_within [file join $::root build lib hcg15t__tt_025C_1v80.lib] hcg_dlxtp_1 D 0.003]
+    expr {$value > 0}
+} -result 1
+
 # a latch's datasheet figures: setup and hold are the larger of D rising
 # and D falling, whichever edge holds it
 proc flat {value} { dict create slews {0.01 1.0} loads {0.001 1.0} values [list $value $value $value $value] }

@@ -70,6 +70,6 @@ test folded-width-on-grid "a 4.00 um pfet folds into three fingers of 1.335 um, 
 
 test latch-pairs-placed "the latch table places with every sensitive pair at least node_separation apart" -body {
     dict get [placement_of dlxtp 1] sites
-} -result 26
+} -result 32
 
 cleanupTests

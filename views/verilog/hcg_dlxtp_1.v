@@ -26,11 +26,11 @@ module hcg_dlxtp_1 (
     // delays of the Liberty at an input slew of 0.0230506 ns and a load of 0.01032 pF,
     // setup, hold and width at the same GATE and D slews
     specify
-        (D => Q) = (0.3188, 0.3252);
-        (posedge GATE => (Q +: D)) = (0.2810, 0.3340);
-        $setup(D, negedge GATE, 0.1503);
-        $hold(negedge GATE, D, -0.0793);
-        $width(posedge GATE, 0.0892);
+        (D => Q) = (0.7125, 0.7261);
+        (posedge GATE => (Q +: D)) = (0.4329, 0.4960);
+        $setup(D, negedge GATE, 0.4801);
+        $hold(negedge GATE, D, -0.4558);
+        $width(posedge GATE, 0.2261);
     endspecify
 endmodule
 `endcelldefine

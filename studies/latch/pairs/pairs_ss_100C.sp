@@ -58,6 +58,30 @@ Vsense_g2_nfet sense_g2_nfet vgnd 0
 Vcharge_g3_nfet charge_g3_nfet 0 0
 Bhit_g3_nfet g3 sense_g3_nfet I = v(charge_g3_nfet)*1e-15*shape(time)
 Vsense_g3_nfet sense_g3_nfet vgnd 0
+Vcharge_da_nfet charge_da_nfet 0 0
+Bhit_da_nfet da sense_da_nfet I = v(charge_da_nfet)*1e-15*shape(time)
+Vsense_da_nfet sense_da_nfet vgnd 0
+Vcharge_da_pfet charge_da_pfet 0 0
+Bhit_da_pfet sense_da_pfet da I = v(charge_da_pfet)*1e-15*shape(time)
+Vsense_da_pfet vpwr sense_da_pfet 0
+Vcharge_dc_nfet charge_dc_nfet 0 0
+Bhit_dc_nfet dc sense_dc_nfet I = v(charge_dc_nfet)*1e-15*shape(time)
+Vsense_dc_nfet sense_dc_nfet vgnd 0
+Vcharge_dc_pfet charge_dc_pfet 0 0
+Bhit_dc_pfet sense_dc_pfet dc I = v(charge_dc_pfet)*1e-15*shape(time)
+Vsense_dc_pfet vpwr sense_dc_pfet 0
+Vcharge_dt_nfet charge_dt_nfet 0 0
+Bhit_dt_nfet dt sense_dt_nfet I = v(charge_dt_nfet)*1e-15*shape(time)
+Vsense_dt_nfet sense_dt_nfet vgnd 0
+Vcharge_dt_pfet charge_dt_pfet 0 0
+Bhit_dt_pfet sense_dt_pfet dt I = v(charge_dt_pfet)*1e-15*shape(time)
+Vsense_dt_pfet vpwr sense_dt_pfet 0
+Vcharge_db_nfet charge_db_nfet 0 0
+Bhit_db_nfet db sense_db_nfet I = v(charge_db_nfet)*1e-15*shape(time)
+Vsense_db_nfet sense_db_nfet vgnd 0
+Vcharge_db_pfet charge_db_pfet 0 0
+Bhit_db_pfet sense_db_pfet db I = v(charge_db_pfet)*1e-15*shape(time)
+Vsense_db_pfet vpwr sense_db_pfet 0
 
 .control
 
@@ -69,7 +93,7 @@ let stop = late + 10e-12
 let unsettled_runs = 0
 let kept = 0
 let opposite = 0
-let count = 8
+let count = 16
 let i = 0
 let j = 0
 let charge = 0
@@ -81,12 +105,14 @@ foreach stored 1 0
   alterparam stored=$stored
   reset
 
-  * drains that can oppose the stored value, and the write gate controls
+  * drains that can oppose the stored value, the write gate controls, and
+  * both polarities on the nets of the D input stage
   if $stored eq 1
-    set sites = ( n0_nfet n2_nfet n1_pfet n3_pfet g0_nfet g1_nfet g2_nfet g3_nfet )
+    set sites = ( n0_nfet n2_nfet n1_pfet n3_pfet g0_nfet g1_nfet g2_nfet g3_nfet da_nfet da_pfet dc_nfet dc_pfet dt_nfet dt_pfet db_nfet db_pfet )
   else
-    set sites = ( n0_pfet n2_pfet n1_nfet n3_nfet g0_nfet g1_nfet g2_nfet g3_nfet )
+    set sites = ( n0_pfet n2_pfet n1_nfet n3_nfet g0_nfet g1_nfet g2_nfet g3_nfet da_nfet da_pfet dc_nfet dc_pfet dt_nfet dt_pfet db_nfet db_pfet )
   end
+  set nets = ( n0 n2 n1 n3 g0 g1 g2 g3 da da dc dc dt dt db db )
   let kept = $stored*vdd
   let opposite = vdd - kept
 
@@ -111,6 +137,24 @@ foreach stored 1 0
     meas tran n2_late find v(n2) at=$&late
     meas tran n3_late find v(n3) at=$&late
     meas tran collected integ i(vsense_{$first}) from=$&strike to=$&late
+
+    * how far the struck net leaves its rails, and how far the stored nodes move
+    set net = $nets[$&i]
+    meas tran struck_min min v($net) from=$&strike to=$&late
+    meas tran struck_max max v($net) from=$&strike to=$&late
+    if $stored eq 1
+      meas tran high_a min v(n0) from=$&strike to=$&late
+      meas tran high_b min v(n2) from=$&strike to=$&late
+      meas tran low_a max v(n1) from=$&strike to=$&late
+      meas tran low_b max v(n3) from=$&strike to=$&late
+    else
+      meas tran high_a min v(n1) from=$&strike to=$&late
+      meas tran high_b min v(n3) from=$&strike to=$&late
+      meas tran low_a max v(n0) from=$&strike to=$&late
+      meas tran low_b max v(n2) from=$&strike to=$&late
+    end
+    let high_min = min(high_a, high_b)
+    let low_max = max(low_a, low_b)
     let held = ((n0_late gt vdd/2) eq $stored) and ((n2_late gt vdd/2) eq $stored) and ((n1_late gt vdd/2) ne $stored) and ((n3_late gt vdd/2) ne $stored)
     let flipped = ((n0_late gt vdd/2) ne $stored) and ((n2_late gt vdd/2) ne $stored) and ((n1_late gt vdd/2) eq $stored) and ((n3_late gt vdd/2) eq $stored)
     if not (held or flipped)
@@ -124,6 +168,10 @@ foreach stored 1 0
     let collected_fC = abs(collected)*1e15
     echo "store{$stored}_{$first}_alone_100fC_held = $&held"
     echo "store{$stored}_{$first}_alone_100fC_collected_fC = $&collected_fC"
+    echo "store{$stored}_{$first}_alone_100fC_struck_min_V = $&struck_min"
+    echo "store{$stored}_{$first}_alone_100fC_struck_max_V = $&struck_max"
+    echo "store{$stored}_{$first}_alone_100fC_high_nodes_min_V = $&high_min"
+    echo "store{$stored}_{$first}_alone_100fC_low_nodes_max_V = $&low_max"
     alter vcharge_{$first} dc=0
     let i = i + 1
   end

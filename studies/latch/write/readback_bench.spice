@@ -1,6 +1,6 @@
 * Write 1, then write 0, reading each back on Q with D opposed
 
-.param vdd=1.6 edge=50p
+.param edge=50p
 .param rise1=1.5n fall1=2.5n rise2=5.5n fall2=6.5n hold=200p
 .csparam vdd={vdd} rise1={rise1} fall1={fall1} rise2={rise2} fall2={fall2} hold={hold}
 

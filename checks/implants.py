@@ -10,6 +10,8 @@ import sys
 
 import klayout.db as db
 
+import gdsfile
+
 DIFF = (65, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
@@ -17,27 +19,14 @@ PSDM = (94, 20)
 LEAST = 0.13
 
 
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def check(path):
     """Returns a list of faults found in one GDS file; an empty list passes."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path}: cannot be read ({str(error).splitlines()[0]})"]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return [f"{path}: holds {len(tops)} top cells, not one"]
-    cell = tops[0]
-    active = region(layout, cell, DIFF) + region(layout, cell, TAP)
-    nsdm = region(layout, cell, NSDM)
-    psdm = region(layout, cell, PSDM)
+    layout, cell = gdsfile.top_cell(path)
+    if isinstance(cell, str):
+        return [cell]
+    active = gdsfile.region(layout, cell, DIFF) + gdsfile.region(layout, cell, TAP)
+    nsdm = gdsfile.region(layout, cell, NSDM)
+    psdm = gdsfile.region(layout, cell, PSDM)
     if active.is_empty():
         return [f"{cell.name}: no diffusion or tap"]
     least = round(LEAST / layout.dbu)
@@ -53,17 +42,7 @@ def check(path):
 
 
 def main(paths):
-    if not paths:
-        print("implants: no GDS file given")
-        return 1
-    faults = []
-    for path in paths:
-        found = check(path)
-        faults += found
-        print(f"{'fail' if found else 'pass'} {path}")
-    for fault in faults:
-        print(f"  {fault}")
-    return 1 if faults else 0
+    return gdsfile.main("implants", check, paths)
 
 
 if __name__ == "__main__":

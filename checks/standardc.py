@@ -8,32 +8,19 @@ without it would pass every other check. Each file must hold one top cell whose
 
 import sys
 
-import klayout.db as db
+import gdsfile
 
 MARKER = (81, 4)
 OUTLINE = (235, 4)
 
 
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def check(path):
     """Returns a list of faults found in one GDS file; an empty list passes."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path}: cannot be read ({str(error).splitlines()[0]})"]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return [f"{path}: holds {len(tops)} top cells, not one"]
-    cell = tops[0]
-    marker = region(layout, cell, MARKER)
-    outline = region(layout, cell, OUTLINE)
+    layout, cell = gdsfile.top_cell(path)
+    if isinstance(cell, str):
+        return [cell]
+    marker = gdsfile.region(layout, cell, MARKER)
+    outline = gdsfile.region(layout, cell, OUTLINE)
     if outline.is_empty():
         return [f"{cell.name}: no outline on {OUTLINE[0]}/{OUTLINE[1]}"]
     if marker.is_empty():
@@ -46,17 +33,7 @@ def check(path):
 
 
 def main(paths):
-    if not paths:
-        print("standardc: no GDS file given")
-        return 1
-    faults = []
-    for path in paths:
-        found = check(path)
-        faults += found
-        print(f"{'fail' if found else 'pass'} {path}")
-    for fault in faults:
-        print(f"  {fault}")
-    return 1 if faults else 0
+    return gdsfile.main("standardc", check, paths)
 
 
 if __name__ == "__main__":

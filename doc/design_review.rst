@@ -270,7 +270,7 @@ Finding R17 came with the plan's change of the latch's D input stage. While the 
      - a stage in which D drives two inverters (the db driver and the inverter for dt) puts about 2.2 fF on D on schematic and an estimated 2.95 fF after extraction, and the db driver cannot be widened without passing 3 fF (3.34 fF on schematic at 0.84 um); built first, that stage measured 3.64 fF on the extracted layout at tt
      - low
      - D drives one inverter, and a second inverter gives the unloaded dc for the db driver, so the drivers' widths are free
-     - ``tests/tcl/characterise.test`` (latch-d-capacitance): D at most 3 fF in the tt Liberty of the extracted latch, which gives DCAP_PLACEHOLDER fF
+     - ``tests/tcl/characterise.test`` (latch-d-capacitance): D at most 3 fF in the tt Liberty of the extracted latch, which gives 2.03 fF
 
 The tap's implant bands
 -----------------------
@@ -287,7 +287,7 @@ The fault of the tap's implants at a diagonal abutment (the last row under "Foun
      - Fix
      - Covered by
    * - R34
-     - bands 0.38 um tall with the tap diffusions ending 0.125 um inside them: the p+ tap starts at 0.505 um over an nsdm band that ends at 0.38 um, and the n+ tap ends at 4.595 um under a psdm band that starts at 4.72 um, where diffusion must keep 0.13 um from the opposite implant (nsd.7, psd.7); neither Magic's DRC, which does not see mask hints, nor the kit's KLayout decks report it
+     - bands 0.38 um tall with the tap diffusions ending 0.125 um from them: the p+ tap starts at 0.505 um over an nsdm band that ends at 0.38 um, and the n+ tap ends at 4.595 um under a psdm band that starts at 4.72 um, where diffusion must keep 0.13 um from the opposite implant (nsd.7, psd.7); neither Magic's DRC, which does not see mask hints, nor the kit's KLayout decks report it
      - high
      - the tap diffusions end 0.13 um from the bands
      - ``tests/test_implants.py``: every built cell keeps its diffusion and taps 0.13 um from the opposite implant (``checks/implants.py``), with cases at 0.13 um, at 0.125 and 0.129 um, overlapping, and with a missing or garbled file

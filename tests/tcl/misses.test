@@ -1,5 +1,5 @@
-# Cases that the router does not route yet; tests/test_tcl.py lists them as
-# misses, and signoff/pending gives each its reason
+# Cases that fail today (routes, pair distances, a strike and a kit hold);
+# tests/test_tcl.py lists them as misses, and signoff/pending gives each its reason
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hcg_misses_[pid]]
 file mkdir $::scratch

@@ -15,7 +15,7 @@ device   MP2   pfet  n2    n1   VPWR   VPB   0.42  core
 device   MN2   nfet  n2    n3   VGND   VNB   0.42  core
 device   MP3   pfet  n3    n2   VPWR   VPB   0.42  core
 device   MN3   nfet  n3    n0   VGND   VNB   0.42  core
-# write transmission gates: D into n0 and n2, its inverse into n1 and n3
+# write transmission gates: dt into n0 and n2, db into n1 and n3
 device   MNW0  nfet  n0    GATE dt     VNB   0.42  write
 device   MPW0  pfet  n0    g0   dt     VPB   0.42  write
 device   MNW1  nfet  n1    GATE db     VNB   0.42  write

@@ -44,7 +44,7 @@ A pair that holds at 100 fC is not laddered, so its largest held charge is 100 f
 
 ## Single strikes on the D input stage
 
-The pair deck holds D opposite to the stored value. A driver's output is then held by its stronger transistor against the polarity that opposes the stored value (dt at 0 by its nfet, with a 1 stored). With D equal to the stored value, dt or db sits at the other rail, held by its pfet, and an nfet drain strike can pull it from there to below VGND. So `drivers_bench.spice` strikes each of the eight input stage sites alone with 50, 100 and 150 fC, with D equal and opposite, for both stored values, and reports whether the latch held and the extremes of the struck net. It runs at ss, 1.60 V, 100 C (`drivers_ss_100C_1v60.sp`) and at sf, 1.60 V, -40 C (`drivers_sf_n40C_1v60.sp`), the corner at which the input stage's review found an upset (finding R30 in `doc/design_review.rst`).
+The pair deck holds D opposite to the stored value. A driver's output is then held by its stronger transistor against the polarity that opposes the stored value (dt at 0 by its nfet, with a 1 stored). With D equal to the stored value, dt or db sits at the other rail, held by its pfet, and an nfet drain strike can pull it from there to below VGND. So `drivers_bench.spice` strikes each of the eight input stage sites alone with 50, 100 and 150 fC, with D equal and opposite, for both stored values, and reports whether the latch held and the extremes of the struck net. Both decks take the strike sources of the input stage's nets from `input_stage_strikes.spice`. It runs at ss, 1.60 V, 100 C (`drivers_ss_100C_1v60.sp`) and at sf, 1.60 V, -40 C (`drivers_sf_n40C_1v60.sp`), the corner at which the input stage's review found an upset (finding R30 in `doc/design_review.rst`).
 
 ## Running
 

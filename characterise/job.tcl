@@ -176,38 +176,51 @@ proc char::window_verdict {values windows starts settles label} {
     return [list $needs $next]
 }
 
-# Both output edges of one point, each in an energy window that closes only
-# once the output is within settle_rail of its rail and the supply current
-# within settle_current of the operating point of the new input state. The
+# A transient whose two energy windows each close only once the output is
+# within settle_rail of its rail (rails) and the supply current within
+# settle_current of the operating point of the new input state (rests). The
 # next input edge starts after that, so a window that has not closed is made
-# longer and the point run again.
+# longer and the run repeated.
 #
 # layout is a command prefix that takes the two settle times and returns
 # the transient's parameters, stop, windows {from to from to}, the input's
 # charge windows, and the ends of the two input ramps (starts), all in ns.
-# Returns the figures of edge_figures, with the lengths of the two windows
-# and the settle time that each needed after its input ramp.
-proc char::settled_edges {sessionName label layout pin output vdd load first triggers rests settles} {
+# measures takes the windows and the input windows and returns the run's
+# measure commands, and check, if given, is handed each run's values.
+# Returns the values, the windows and the settle time that each window
+# needed after its input ramp.
+proc char::settled_run {sessionName label layout measures output vdd rests rails settles {check ""}} {
     upvar 1 $sessionName session
-    set rails [list [expr {$first eq "rise" ? $vdd : 0}] [expr {$first eq "rise" ? 0 : $vdd}]]
     while {1} {
         set shape [{*}$layout {*}$settles]
-        dict with shape {}
-        set windows [lmap time $windows {format %.4f $time}]
-        set inputs [lmap time $inputs {format %.4f $time}]
-        set commands [concat [edge_measures $pin $output $vdd $first {*}$triggers $windows $inputs] \
-            [window_checks $output $vdd $windows $rests $rails]]
-        set values [transient session $label $parameters $stop $commands $options::largest_step_ps]
-        lassign [window_verdict $values $windows $starts $settles $label] needs next
+        set windows [lmap time [dict get $shape windows] {format %.4f $time}]
+        set inputs [lmap time [dict get $shape inputs] {format %.4f $time}]
+        set commands [concat [{*}$measures $windows $inputs] [window_checks $output $vdd $windows $rests $rails]]
+        set values [transient session $label [dict get $shape parameters] [dict get $shape stop] $commands $options::largest_step_ps]
+        if {$check ne ""} {
+            {*}$check $values
+        }
+        lassign [window_verdict $values $windows [dict get $shape starts] $settles $label] needs next
         if {$next eq $settles} {
-            set figures [edge_figures $values $vdd $load $first $windows $rests $label]
-            lassign $windows from_1 to_1 from_2 to_2
-            dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]
-            dict set figures settle $needs
-            return $figures
+            return [list $values $windows $needs]
         }
         set settles $next
     }
+}
+
+# Both output edges of one point, each in a window of settled_run. Returns
+# the figures of edge_figures, with the lengths of the two windows and the
+# settle time that each needed after its input ramp.
+proc char::settled_edges {sessionName label layout pin output vdd load first triggers rests settles} {
+    upvar 1 $sessionName session
+    set rails [list [expr {$first eq "rise" ? $vdd : 0}] [expr {$first eq "rise" ? 0 : $vdd}]]
+    lassign [settled_run session $label $layout [list edge_measures $pin $output $vdd $first {*}$triggers] \
+        $output $vdd $rests $rails $settles] values windows needs
+    set figures [edge_figures $values $vdd $load $first $windows $rests $label]
+    lassign $windows from_1 to_1 from_2 to_2
+    dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]
+    dict set figures settle $needs
+    return $figures
 }
 
 # Every point of one table, slews by loads. Each point's windows start from

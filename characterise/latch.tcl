@@ -1,9 +1,12 @@
-# The latch's job: arcs, constraints, pulse width and leakage of a
-# transparent-high latch (D, GATE, Q) at one corner, in one ngspice session.
+# The latch's job: arcs, D's own energy while GATE is low, constraints,
+# pulse width and leakage of a transparent-high latch (D, GATE, Q) at one
+# corner, in one ngspice session.
 #
 # Every input is a piecewise-linear source with up to four edges whose times
 # and levels are deck parameters, so that write, hold and pulse sequences all
-# run in the session that loaded the models once. A constraint is found by
+# run in the session that loaded the models once. So is the value stored at
+# the start, which a .nodeset on the storage nets sets, because with GATE
+# low the latch has two operating points. A constraint is found by
 # bisection, and a trial passes only if the right value is still stored 2 ns
 # after GATE closes and, where Q is to move, Q arrives within 10 % of its
 # unconstrained delay.
@@ -27,11 +30,18 @@ namespace eval char::latch {
     # a stored value is read this long after GATE closes
     variable hold_ns 2.0
     variable arrival_margin 0.10
+    # storage nets and their level while Q is 1
+    variable storage {n0 1 n1 0 n2 1 n3 0}
+    # the kit's six leakage states, as D GATE Q
+    variable states {1 1 1 0 1 0 1 0 1 1 0 0 0 0 1 0 0 0}
 }
 
-proc char::latch::write_deck {path description corner netlist} {
+proc char::latch::write_deck {path description corner netlist {storage {}}} {
     variable edges
-    set parameters [list ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f"]
+    set parameters [list ".param vdd=[dict get $corner vdd] tempc=[dict get $corner temp] cload=1f stored=0"]
+    if {[llength $storage]} {
+        lappend parameters [nodesets $netlist [dict get $description cell] $storage]
+    }
     set sources {}
     foreach pin [dict get $description inputs] {
         set name [string tolower $pin]
@@ -49,6 +59,43 @@ proc char::latch::write_deck {path description corner netlist} {
         lappend sources "V$pin $pin 0 pwl($points)"
     }
     char::frame_deck $path "latch characterisation" $description $corner $netlist $parameters $sources
+}
+
+# The .nodeset line that sets the stored value (deck parameter stored) on
+# the storage nets of the cell's instance X1. Every net must be one of the
+# extracted subcircuit's own, since ngspice refuses the whole deck otherwise.
+proc char::latch::nodesets {netlist cell storage} {
+    if {![file readable $netlist]} {
+        error "$cell: no extracted netlist at $netlist"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set words {}
+    set inside 0
+    set closed 0
+    foreach line [split $text "\n"] {
+        if {!$inside} {
+            set inside [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set closed 1
+            break
+        }
+        if {$inside} {
+            lappend words {*}[string tolower [regexp -all -inline {\S+} [string trimleft $line +]]]
+        }
+    }
+    if {!$closed} {
+        error "$cell: $netlist holds no complete subcircuit $cell"
+    }
+    set line ".nodeset"
+    foreach {net level} $storage {
+        if {[string tolower $net] ni $words} {
+            error "$cell: $netlist has no net $net, so its stored value cannot be set"
+        }
+        append line " v(x1.$net)=\{vdd*[expr {$level ? "stored" : "(1-stored)"}]\}"
+    }
+    return $line
 }
 
 # Parameters of one input's waveform: a start level and up to four edges,
@@ -79,11 +126,13 @@ proc char::latch::start_for {middle slew} {
     return [expr {$middle - [char::options::ramp $slew] / 2.0}]
 }
 
-# A write of value to the latch: GATE high at the start, closing at close_at,
-# with D at value from the start. Returns the waveform parameters.
+# The deck parameters of a sequence of the inputs: each pin's start level
+# and edges, and the value stored at the start, which is D's start level
+# unless the sequence names it
 proc char::latch::trial {description vdd gate_slew data_slew sequence} {
     dict with sequence {}
     set parameters [waveform GATE $gate_slew $gate_start $gate_edges $vdd]
+    dict set parameters stored [expr {[dict exists $sequence stored] ? [dict get $sequence stored] : $data_start}]
     return [dict merge $parameters [waveform D $data_slew $data_start $data_edges $vdd]]
 }
 
@@ -197,24 +246,44 @@ proc char::latch::pulse_trial {sessionName description vdd value gate_slew width
     return [expr {[level [dict get $values stored] $vdd] eq $value}]
 }
 
-# Supply current at the operating points of the transparent latch with D
-# low and high, at which the arcs' energy windows close
-proc char::latch::rest_currents {sessionName description vdd} {
+# Operating point of each leakage state, with the stored value set by the
+# deck's .nodeset: the static power of every source in nW and the supply's
+# own current, at which an energy window closes. With GATE low the latch
+# has two operating points, and a free op may settle in the other one.
+proc char::latch::operating_points {sessionName description vdd} {
     upvar 1 $sessionName session
-    set rests {}
-    foreach data {0 1} {
-        set sequence [dict create gate_start 1 gate_edges {} data_start $data data_edges {}]
-        lassign [char::session::point $session [trial $description $vdd 0.01 0.01 $sequence] [list op "print i(vpwr) v(Q)"]] session outcome
+    variable states
+    set cell [dict get $description cell]
+    set result [dict create]
+    foreach {data gate stored} $states {
+        set state [list D $data GATE $gate Q $stored]
+        set sequence [dict create gate_start $gate gate_edges {} data_start $data data_edges {} stored $stored]
+        set sources [dict create vpwr $vdd vpb $vdd vd [expr {$data * $vdd}] vgate [expr {$gate * $vdd}]]
+        set probes [lmap source [dict keys $sources] {format i(%s) $source}]
+        lassign [char::session::point $session [trial $description $vdd 0.01 0.01 $sequence] \
+            [list op "print [join $probes] v(Q)"]] session outcome
         set values [char::session::values [dict get $outcome lines]]
-        if {[dict get $outcome status] ne "ok" || ![dict exists $values i(vpwr)] || ![dict exists $values v(q)]} {
-            error "[dict get $description cell]: the operating point with D=$data GATE=1 was not found: [join [dict get $outcome errors] {; }]"
+        if {[dict get $outcome status] ne "ok" || ![dict exists $values v(q)]} {
+            error "$cell: the operating point of $state was not found: [join [dict get $outcome errors] {; }]"
         }
-        if {[level [dict get $values v(q)] $vdd] ne $data} {
-            error "[dict get $description cell]: the operating point with D=$data GATE=1 does not pass D to Q"
+        if {[level [dict get $values v(q)] $vdd] ne $stored} {
+            error "$cell: the operating point of $state holds Q at [dict get $values v(q)] V"
         }
-        lappend rests [dict get $values i(vpwr)]
+        set power 0.0
+        dict for {source volts} $sources {
+            if {![dict exists $values i($source)]} {
+                error "$cell: the leakage of $state was not measured"
+            }
+            set power [expr {$power - $volts * [dict get $values i($source)]}]
+        }
+        dict set result $state [dict create leakage [expr {abs($power) * 1e9}] supply [dict get $values i(vpwr)]]
     }
-    return $rests
+    return $result
+}
+
+# Supply currents at the operating points of each state, in order
+proc char::latch::rests {operating states} {
+    return [lmap state $states {dict get $operating $state supply}]
 }
 
 # Both output edges of one arc in one transient, measured as the
@@ -281,37 +350,65 @@ proc char::latch::gate_layout {ramp settle_1 settle_2} {
         starts [list [expr {$t1 + $ramp}] [expr {$t2 + $ramp}]]]
 }
 
-# Leakage of every state of D, GATE and the stored value, in nW
-proc char::latch::leakage {sessionName description vdd} {
+# A D edge while GATE is low, with the value stored: D rises at t1 and
+# falls at t2, and Q must hold. The internal energy of each edge is the
+# supply's energy over its window, less the operating point's leakage of
+# the new state.
+proc char::latch::opaque_point {sessionName description vdd operating stored slew load {needed {}}} {
     upvar 1 $sessionName session
-    set result [dict create]
-    foreach {data gate stored} {1 1 1 0 1 0 1 0 1 1 0 0 0 0 1 0 0 0} {
-        set gate_edges [expr {$gate ? [list] : [list [list 1.0 0]]}]
-        set data_edges [expr {$data == $stored ? [list] : [list [list 2.0 $data]]}]
-        set sequence [dict create gate_start 1 gate_edges $gate_edges data_start $stored data_edges $data_edges]
-        set parameters [trial $description $vdd 0.01 0.01 $sequence]
-        set sources [dict create vpwr $vdd vpb $vdd vd [expr {$data * $vdd}] vgate [expr {$gate * $vdd}]]
-        set commands [list "meas tran q find v(Q) at=5.9n"]
-        dict for {source volts} $sources {
-            lappend commands "meas tran leak_$source find i($source) at=5.9n"
+    set label "[dict get $description cell] D with GATE low and Q=$stored at slew $slew ns"
+    set rests [rests $operating [list [list D 1 GATE 0 Q $stored] [list D 0 GATE 0 Q $stored]]]
+    set rail [expr {$stored * $vdd}]
+    set layout [list char::latch::pair_shape $description $vdd $slew $load [list char::latch::opaque_layout [char::options::ramp $slew] $stored]]
+    lassign [char::settled_run session $label $layout char::latch::opaque_measures Q $vdd $rests [list $rail $rail] \
+        [char::settle_guess $load 1 $needed] [list char::latch::holds $label $vdd $stored]] values windows needs
+    set figures [dict create]
+    foreach edge {1 2} direction {rise fall} {from to} $windows rest $rests {
+        if {![dict exists $values supply_$edge]} {
+            error "$label: supply_$edge was not measured"
         }
-        set values [char::transient session "leakage" $parameters 6.0 $commands 5]
-        if {[level [dict get $values q] $vdd] ne $stored} {
-            error "[dict get $description cell]: the state D=$data GATE=$gate Q=$stored was not reached"
-        }
-        set power 0.0
-        dict for {source volts} $sources {
-            if {![dict exists $values leak_$source]} {
-                error "[dict get $description cell]: the leakage of D=$data GATE=$gate Q=$stored was not measured"
-            }
-            set power [expr {$power - $volts * [dict get $values leak_$source]}]
-        }
-        dict set result [list D $data GATE $gate Q $stored] [expr {abs($power) * 1e9}]
+        set supplied [expr {-[dict get $values supply_$edge] * $vdd}]
+        set leaked [expr {-$rest * $vdd * ($to - $from) * 1e-9}]
+        dict set figures $direction supply [expr {$supplied * 1e12}]
+        dict set figures $direction energy [expr {($supplied - $leaked) * 1e12}]
     }
-    return $result
+    lassign $windows from_1 to_1 from_2 to_2
+    dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]
+    dict set figures settle $needs
+    return $figures
+}
+
+proc char::latch::opaque_layout {ramp stored settle_1 settle_2} {
+    set t1 0.5
+    set t2 [expr {$t1 + $ramp + $settle_1}]
+    set stop [expr {$t2 + $ramp + $settle_2}]
+    set sequence [dict create gate_start 0 gate_edges {} data_start 0 \
+        data_edges [list [list $t1 1] [list $t2 0]] stored $stored]
+    return [dict create sequence $sequence stop $stop windows [list $t1 $t2 $t2 $stop] \
+        inputs [list $t1 $t2 $t2 $stop] starts [list [expr {$t1 + $ramp}] [expr {$t2 + $ramp}]]]
+}
+
+proc char::latch::opaque_measures {windows inputs} {
+    lassign $windows from_1 to_1 from_2 to_2
+    return [list "meas tran supply_1 integ i(vpwr) from=${from_1}n to=${to_1}n" \
+        "meas tran supply_2 integ i(vpwr) from=${from_2}n to=${to_2}n" \
+        "meas tran q_low min v(Q) from=0 to=${to_2}n" "meas tran q_high max v(Q) from=0 to=${to_2}n"]
+}
+
+# Q at the stored value throughout the run
+proc char::latch::holds {label vdd stored values} {
+    foreach name {q_low q_high} {
+        if {![dict exists $values $name]} {
+            error "$label: $name was not measured"
+        }
+        if {[level [dict get $values $name] $vdd] ne $stored} {
+            error "$label: Q did not hold its $stored ($name [dict get $values $name] V)"
+        }
+    }
 }
 
 proc char::latch::job {cell corner_name netlist result_path} {
+    variable storage
     variable constraint_slews
     variable reach
     variable near
@@ -321,17 +418,21 @@ proc char::latch::job {cell corner_name netlist result_path} {
     set folder [file dirname [file normalize $result_path]]
     file mkdir $folder
     set deck [file join $folder [file rootname [file tail $result_path]].sp]
-    write_deck $deck $description $corner $netlist
+    write_deck $deck $description $corner $netlist $storage
     set session [char::session::start $deck]
     set loads $char::options::loads
 
     set result [dict create cell $cell corner $corner kind latch description $description \
         thresholds [list $char::options::delay_threshold $char::options::slew_low $char::options::slew_high] \
         slews $char::options::slews loads $loads constraint_slews $constraint_slews]
-    dict set result leakage [leakage session $description $vdd]
-    set rests [rest_currents session $description $vdd]
+    set operating [operating_points session $description $vdd]
+    dict set result leakage [dict map {state figures} $operating {dict get $figures leakage}]
+    set rests [rests $operating {{D 0 GATE 1 Q 0} {D 1 GATE 1 Q 1}}]
     foreach pin {D GATE} procedure {data_point gate_point} {
         dict set result arcs $pin [char::table $loads [list $procedure session $description $vdd $rests]]
+    }
+    foreach stored {0 1} {
+        dict set result opaque $stored [char::table [lrange $loads 0 0] [list opaque_point session $description $vdd $operating $stored]]
     }
 
     # constraints at the least load, judged on the stored value; each search

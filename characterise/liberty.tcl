@@ -215,8 +215,11 @@ proc char::liberty::latch_cell {result} {
             "            capacitance : [number [expr {($rise + $fall) / 2}]];" \
             "            clock : \"[expr {$pin eq {GATE} ? {true} : {false}}]\";" \
             "            direction : \"input\";" \
-            "            fall_capacitance : [number $fall];" \
-            "            max_transition : [number [lindex $slews end]];" \
+            "            fall_capacitance : [number $fall];"
+        if {$pin eq "D"} {
+            lappend lines {*}[opaque_power_lines $slews [dict get $result opaque]]
+        }
+        lappend lines "            max_transition : [number [lindex $slews end]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";" \
             "            rise_capacitance : [number $rise];"
@@ -260,6 +263,27 @@ proc char::liberty::latch_cell {result} {
     }
     lappend lines "        \}" "    \}"
     return [join $lines "\n"]
+}
+
+# D's own internal_power, from its edges while GATE is low: at each slew
+# the larger energy of the two stored values
+proc char::liberty::opaque_power_lines {slews opaque} {
+    set lines [list "            internal_power () \{"]
+    foreach direction {fall rise} {
+        set values {}
+        foreach one [dict get $opaque 0] other [dict get $opaque 1] {
+            lappend values [expr {max([dict get $one $direction energy], [dict get $other $direction energy])}]
+        }
+        if {[llength $values] != [llength $slews]} {
+            error "the D edges with GATE low hold [llength $values] points for [llength $slews] slews"
+        }
+        lappend lines "                ${direction}_power (\"power_inputs_1\") \{" \
+            "                    index_1([quoted_list $slews]);" \
+            "                    values([quoted_list $values]);" \
+            "                \}"
+    }
+    lappend lines "            \}"
+    return $lines
 }
 
 proc char::liberty::constraint {indent name grid values} {
@@ -333,6 +357,10 @@ proc char::liberty::header {corner} {
         "    lu_table_template (\"constraint_3_0_1\") \{" \
         "        variable_1 : \"related_pin_transition\";" \
         "        index_1(\"1, 2, 3\");" \
+        "    \}" \
+        "    power_lut_template (\"power_inputs_1\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        index_1(\"$index\");" \
         "    \}" \
         "    power_lut_template (\"power_outputs_1\") \{" \
         "        variable_1 : \"input_transition_time\";" \

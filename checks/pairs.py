@@ -1,8 +1,9 @@
 """Distance in the plane between the drain diffusions of sensitive node pairs, on a built GDS.
 
 The source and drain diffusion (diffusion less poly) is traced through licon,
-li1, mcon and met1 to the li1 labels that name the storage nodes, and split into nfet
-and pfet diffusion by the n-well. Each pair row of the cell's topology table
+li1, mcon and met1 to the li1 labels that name the storage nodes, or carries
+a diffusion label itself (a stack's uncontacted middle node), and is split
+into nfet and pfet diffusion by the n-well. Each pair row of the cell's topology table
 must then keep its two diffusions at least node_separation apart, edge to
 edge. A pair whose node has no labelled diffusion of the named type fails.
 
@@ -17,9 +18,9 @@ import sys
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LAYERS = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5),
+LAYERS = {"diff": (65, 20), "diff_label": (65, 6), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5),
           "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20)}
-OPTIONAL = ("nwell", "mcon", "met1")
+OPTIONAL = ("nwell", "mcon", "met1", "diff_label")
 
 
 class PairError(Exception):
@@ -78,10 +79,11 @@ def drain_diffusion(gds):
                 index = layout.layer(number, datatype)
             else:
                 raise PairError(f"{gds}: no {name} ({number}/{datatype})")
-        layers[name] = extraction.make_text_layer(index, name) if name == "li1_label" else extraction.make_polygon_layer(index, name)
+        layers[name] = extraction.make_text_layer(index, name) if name.endswith("_label") else extraction.make_polygon_layer(index, name)
     source_drain = layers["diff"] - layers["poly"]
     extraction.register(source_drain, "source_drain")
     extraction.connect(source_drain)
+    extraction.connect(source_drain, layers["diff_label"])
     extraction.connect(source_drain, layers["licon"])
     extraction.connect(layers["licon"], layers["li1"])
     extraction.connect(layers["li1"])

@@ -6,13 +6,81 @@ Every cell with a function is characterised on the very netlist that ``signoff e
 How a job runs
 --------------
 
-A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells, and the latch's arcs follow the same rules. A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -n -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
+A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells, and the latch's arcs follow the same rules, apart from its stored value and D's own energy (see `The latch's stored value`_). A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -n -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
 
 In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has an energy window from the start of its input ramp, and the next edge starts only once that window has closed: the output is within 1 % of its rail and the supply current within 1 nA of the current at the operating point of the new input state, which the job finds first with ``op`` for every input state. A point's first window is the longer of an estimate (2 ns plus 60 ns per pF of load per drive after the ramp, which leaves the output time to cross its thresholds, since a delay measure that finds no crossing fails the point) and 1.25 times what its neighbours in the table needed (the same load at the previous slew, the previous load at this slew). After the transient, ngspice finds the last time in each window at which either bound was broken. A window that did not close at least 20 ps before its end is doubled and the point runs again, and a window that would grow past 400 ns fails the point with a message that names it.
 
 Most windows close within a few ns, but a series stack can hold them open far longer. When hcg_maj3_1's input A falls with B low and C high, the inner node of the off nfet stack is pulled to about -0.34 V through the gate capacitance and recovers only by leakage, so the supply current stays more than 1 nA above its operating point for about 50 ns at every corner (53 ns at tt, 55 ns at ss). Those windows are about 65 ns long. The 38-transistor latch's windows close 1.25 ns (Q rising) and 1.55 ns (Q falling) after a D edge of 10 ps at the least load, at tt (run of 2026-12-20).
 
 The session module (``characterise/session.tcl``) handles the three hazards of pipe mode that the design review found (finding R6): every point starts with ``destroy all``, any line that starts with "Error" or "could not find" fails the point and restarts the session, and the temperature is a deck parameter (``.option temp={tempc}``). ngspice now and then stops at a breakpoint with "timestep too small" (seen at t2 = 3.4225 ns with a 1 ps step, while 3.40 and 3.45 ns ran); such a transient is run again with its largest step 10 % smaller, then 10 % larger, before the point fails.
+
+The latch's stored value
+------------------------
+
+With GATE low the latch holds either value, so its circuit has two stable operating points, and a plain ``op`` settles in whichever one its first iterations lean towards. Finding R40 met this on the pull-down latch at ss, 1.60 V, 100 °C. With a 1 stored, GATE low and D falling, ``op`` settled with a 0 stored and gave 2.08 nA, while the cell keeps its 1 and leaks 0.47 nA. A window that waited for the supply current to come within 1 nA of the wrong figure never closed, and the point failed at its limit.
+
+The latch's deck therefore sets the stored value. Its storage nets carry a ``.nodeset`` whose levels follow a deck parameter, ``stored``, as in this deck at ss:
+
+.. code-block:: spice
+
+   .param vdd=1.60 tempc=100 cload=1f stored=0
+   .nodeset v(x1.n0)={vdd*stored} v(x1.n1)={vdd*(1-stored)} v(x1.n2)={vdd*stored} v(x1.n3)={vdd*(1-stored)}
+
+Every point sets ``stored`` with ``alterparam`` before its ``reset``, as it sets the sources, so each ``op`` and each transient's initial operating point start from the value that the point stores. That is D's start level where GATE starts high, and the point's own value where GATE stays low. ngspice holds the nodes at these levels for its first iterations only and then solves the circuit freely, so the result is a true operating point, the one that keeps the stored value. The job refuses an operating point whose Q is not the stored value. The nets must be the extracted subcircuit's own (n0 to n3 are labelled in the layout). ngspice refuses the whole deck over a ``.nodeset`` on a net that it does not know ("Error: .nodeset syntax error"), so the job looks for the nets first and names a missing one.
+
+The first extracted layout of the pull-down latch (0.64 um stacks, built at 19:21 on 2026-12-20) shows it at ss, 1.60 V, 100 °C (run of that day on the latch-free-op test's deck and on the same deck with the ``.nodeset``). With GATE low, a free ``op`` settles with Q opposite to D whichever value is stored. With D high it finds a 0 stored and 2.15 nA, where a cell that keeps its 1 leaks 0.42 nA, and with D low it finds a 1 stored and 0.42 nA, where a cell that keeps its 0 leaks 2.15 nA. With the ``.nodeset`` each of the six states keeps its own value.
+
+The leakage states are the kit's six states of D, GATE and Q (``D&GATE&Q``, ``!D&GATE&!Q`` and the four with GATE low), each taken from ``op`` with its value stored, as the static power of every source. Before this they were read 5.9 ns into a transient that wrote the state. The energy windows of the D and GATE arcs close at the operating points with GATE high, and those of D's edges with GATE low at the operating point of the new D level with the same value stored.
+
+A D edge while GATE is low moves only the input stage and the stacks' data nfets, but it draws energy all the same. As in the kit's dlxtp_1, that energy is D's own ``internal_power``, with a ``rise_power`` and a ``fall_power`` on the one-dimensional template ``power_inputs_1`` (input transition) and no ``when``. The job runs D rising and then falling with GATE low at each of the seven slews and the least load, for each stored value, in windows that close by the same rules as the arcs', and it fails the point if Q leaves its value. Each table value is the larger of the two stored values' energies. Note that a power tool that adds D's own energy to every D edge also adds it to the edges that move Q, whose energy already holds it. The kit's table has the same overlap, and we follow the kit.
+
+The latch job's runs in ``make -j8`` of 2026-12-20 on the extracted pull-down latch as committed (stacks of 0.84 um) gave these figures. D's own energies are at a slew of 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Leakage at tt (nW)
+     - Leakage at ss (nW)
+   * - ``D&GATE&Q``
+     - 0.635
+     - 4.490
+   * - ``!D&GATE&!Q``
+     - 1.318
+     - 7.941
+   * - ``D&!GATE&Q``
+     - 0.625
+     - 4.475
+   * - ``D&!GATE&!Q``
+     - 1.122
+     - 7.115
+   * - ``!D&!GATE&Q``
+     - 0.811
+     - 5.295
+   * - ``!D&!GATE&!Q``
+     - 1.307
+     - 7.926
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value stored
+     - D rising at tt (fJ)
+     - D falling at tt (fJ)
+     - D rising at ss (fJ)
+     - D falling at ss (fJ)
+   * - 0
+     - 21.28
+     - 27.42
+     - 17.02
+     - 21.67
+   * - 1
+     - 18.76
+     - 29.90
+     - 15.13
+     - 23.55
+
+The Liberty takes 21.28 and 29.90 fJ at tt, where the kit's dlxtp_1 gives 2.48 and 8.06 fJ. At tt every window of D's edges with GATE low closed within 8.2 ns. At ss the window after D rises with a 1 stored, and after D falls with a 0 stored, needed 65 ns at 10 ps: the middle node of the data nfet that the edge turns off is coupled below ground and leaks back slowly (finding R42). Run on the first extracted layout of the pull-down latch (0.64 um stacks, the build of 19:21 that day), the new operating points moved the leakage of each state by less than 0.5 % from the transient readings of the characteriser at 12dbdb6, the arcs' delays, slews and energies by at most 0.1 %, and left the constraints and least pulse widths unchanged; the job's CPU time went from 929 s to 750 s at tt and from 1150 s to 1163 s at ss, measured with ``/usr/bin/time`` on a machine shared with other runs.
 
 The kit's start-up
 ------------------
@@ -72,7 +140,11 @@ Checks of our own
 - a window whose last excursion ends 21 ps before its end is closed and one at 19 ps is doubled, a window that would pass 400 ns fails the point, and a missing or garbled closing time fails it;
 - a point's first settle times take the longer need of its neighbours, in either order;
 - hcg_inv_1's input capacitance lies within 25 % of its gate area under a 4.1 nm oxide plus its extracted wiring on A (2.08 fF plus 0.37 fF against 2.58 fF measured);
-- the supply energy that charges the largest load lies within 5 % of that load's C V² (0.587 pJ at 1.8 V).
+- the supply energy that charges the largest load lies within 5 % of that load's C V² (0.587 pJ at 1.8 V);
+- the extracted latch's ``.nodeset`` line names n0 to n3 at their levels, and a missing netlist, one without n2 (``tests/cases/characterise/latch_no_n2.spice``) and one cut off before ``.ends`` (``latch_open.spice``) are refused with a message;
+- at ss, 1.60 V, 100 °C, a deck without the ``.nodeset`` makes the latch's operating points fail, because one with GATE low settles in the other stored value;
+- at ss, 1.60 V, 100 °C, 10 ps and 0.5 fF, D's edges with GATE low close their windows for both stored values, Q holds, and each energy agrees within 5 % or 0.5 fJ with a plain batch run (``ngspice -b`` with the kit's start-up) of the same edges in windows four times as long, whose leakage is the supply current at the end of each long window (on the extracted latch of 2026-12-20, 16.13 and 21.25 fJ against 16.13 and 21.26 fJ with a 0 stored and 15.14 and 22.32 fJ against 15.16 and 22.34 fJ with a 1 stored, in windows of up to 65 ns);
+- D's ``internal_power`` takes the larger energy of the two stored values at each slew, and a table short of a slew fails.
 
 sign-off's arcs check simulates every table again at one grid point and at sharp bends, and compares each pin's rise plus fall energy within a factor of 1.35.
 

@@ -235,7 +235,7 @@ The review of the first characterised cells (a clean clone at 7cb0ecf) found two
 The latch's D input stage
 -------------------------
 
-Finding R17 came with the plan's change of the latch's D input stage. While the stage was being built, one reviewer with only the specification and the plan looked for faults in it on a schematic of their own, and found R30 to R33. Their decks are not part of the project. R30's failing case is reproduced by ``studies/latch/pairs/drivers_sf_n40C_1v60.sp``.
+Finding R17 came with the plan's change of the latch's D input stage. While the stage was being built, one reviewer with only the specification and the plan looked for faults in it on a schematic of their own, and found R30 to R33. Their decks are not part of the project. The pull-down latch below replaced that stage, its drivers and its transmission gates, so the rows name what covers each finding now.
 
 .. list-table::
    :header-rows: 1
@@ -250,17 +250,17 @@ Finding R17 came with the plan's change of the latch's D input stage. While the 
      - D into one inverter whose output db feeds the write gates of n1 and n3 and a true-value inverter for n0 and n2, every device 0.42 um, tt, a 1 stored, D = 0 with GATE high for 2 ns: db loses to the ring's nfets and stays near 0.19 V, so the true-value inverter writes the old 1 back and Q stays high; a width chosen at the slow corners fails at two Liberty corners (a db pfet of 1.4 um needed at tt, 1.6 um at ff, -40 C, 1.95 V)
      - high
      - D drives one inverter (da); da drives dt, which writes n0 and n2, and dc, which no write gate loads; dc drives db, which writes n1 and n3 (38 transistors)
-     - ``studies/latch/write``: both values written and read back at the five Liberty corners and at sf and fs at 1.60 V, 100 C and -40 C with every write device at 0.42 um; the logic and arcs checks of ``signoff run`` on the extracted latch
+     - the stage is gone with the drivers: D drives the inverter da, and da drives dc, and neither writes a node but through the stacks (R36); ``studies/latch/write`` writes both values at nine corners on the schematic and the extracted netlist
    * - R30
      - with D equal to the stored value, dt (1 stored) or db (0 stored) is high and held by its 0.42 um pfet; 100 fC on its nfet drain pulls it to about -0.73 V, both of its write gates' nfets open, and the schematic latch flips at sf, 1.60 V, -40 C (the reviewer's least flipping charge: 90 to 100 fC there, 100 to 150 fC at sf, 1.80 V, 25 C and at ss, ff and tt at 1.60 V, -40 C). The planned strike bench strikes control nets with D opposite only, and at the five Liberty corners, so it would pass
      - high
-     - one driver for each write gate, so that a struck driver opens one gate and disturbs one node (the reviewer's stage: D into one inverter, whose output drives the two true-value drivers and a second inverter for the two inverse drivers; 42 transistors). Not built: the plan and the issue name two drivers, and none of 41 orders of the 42-transistor latch tried at 31 sites routed. Wider drivers only move the threshold (1.26 um fails at 200 fC)
-     - ``tests/tcl/misses.test`` (latch-driver-strike, a listed miss): the input stage deck at sf, 1.60 V, -40 C must see no upset; ``studies/latch/pairs``: no upset at ss, 1.60 V, 100 C up to 150 fC with D equal or opposite; the strike bench, when built, strikes each driver's output with D equal too (``signoff/pending``)
+     - fixed by R36: the pull-down stacks, in which no internal net can open two write paths (the reviewer's one driver for each write gate, 42 transistors, was never built: none of 41 orders tried at 31 sites routed)
+     - the rows of R36 below
    * - R31
      - the write study fixes the write devices at 0.42 um but not the core: with 0.42 um drivers a 0.60 um core never writes a 1 at ss and fs, 1.60 V, 100 C, and a 0.70 um core fails at tt, so a sizing run that widens the core would break the write while the study still passes
      - medium
      - the write study runs on the sized widths, and a failed write is a stored-state check with a large penalty in the sizing cost
-     - ``studies/latch/write``: the margin deck's 0.64 um core row reports that not even the first value is stored; the sizing rows of ``signoff/pending`` (not built)
+     - ``studies/latch/sweep``: every point of the width sweep must write both values at nine corners, and 0.64 um stacks with 0.64 um core pfets fail two of them; the sizing rows of ``signoff/pending`` (not built)
    * - R32
      - the write study names no GATE pulse and no mismatch: in 40 mismatch copies at ss_mm, 1.60 V, 100 C, 2 fail to write with 0.3 ns GATE pulses, and the time to write a 1 spreads from 167 to 243 ps
      - low
@@ -270,7 +270,67 @@ Finding R17 came with the plan's change of the latch's D input stage. While the 
      - a stage in which D drives two inverters (the db driver and the inverter for dt) puts about 2.2 fF on D on schematic and an estimated 2.95 fF after extraction, and the db driver cannot be widened without passing 3 fF (3.34 fF on schematic at 0.84 um); built first, that stage measured 3.64 fF on the extracted layout at tt
      - low
      - D drives one inverter, and a second inverter gives the unloaded dc for the db driver, so the drivers' widths are free
-     - ``tests/tcl/characterise.test`` (latch-d-capacitance): D at most 3 fF in the tt Liberty of the extracted latch, which gives 2.03 fF
+     - ``tests/tcl/characterise.test`` (latch-d-capacitance): D at most 3 fF in the tt Liberty of the extracted latch, which gives 2.33 fF for the pull-down latch (2.03 fF for the 38-transistor one)
+
+The pull-down latch
+-------------------
+
+The 38-transistor latch had a single point of failure (R30) and a slow, costly write, and a schematic study of four write structures in the plan's fifth round found pull-down stacks best. Findings R36 to R41 came from that study and its review. Before the latch was built, one reviewer with only the issue's text and the plan looked for faults in it on a schematic of their own and found R42 to R44. Their decks are not part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - driver dt fed the transmission gates of n0 and n2; with GATE low, a 1 stored and D equal to it, 100 fC pulling dt below ground opened both write nfets and flipped the latch at sf, 1.60 V, -40 C (from 90 fC on schematic, 125 fC extracted)
+     - high
+     - pull-down write stacks, each with its own clock nfet on GATE, so no internal net can open more than one write path; every net is struck from each kind of diffusion, with D opposite and equal
+     - ``tests/test_write_paths.py``: the latch's CDL holds 26 devices, every clock nfet takes GATE and no internal net gates two clock nfets, and a copy of the table with da on a clock gate fails; ``studies/latch/pairs``: 88 single strikes of 100 fC at nine corners, schematic and extracted, no upset; ``tests/tcl/strikes.test`` at sf, 1.60 V, -40 C; the strike rows of ``signoff run`` once the strike bench exists (``signoff/pending``)
+   * - R37
+     - the extracted 38-transistor latch gave D to Q 716 and 731 ps at tt against 389 and 423 ps on its schematic, a setup of 480 ps and 309 fJ, because wiring of 3 to 5 fF on each storage node slowed a fight between 0.42 um devices
+     - high
+     - stacks that fight only a core pfet, widths chosen on the schematic with each net's extracted wiring added, short storage-node wiring
+     - ``studies/latch/sweep`` with the first layout's wiring; the characterised figures of the extracted latch in its datasheet, with the misses in ``signoff/pending``
+   * - R38
+     - write paths on n0 and n2 only (clocked inverters or transmission gates), 24 sizings at nine corners: no 1 is ever written, since the written pair fights a core nfet alone
+     - medium
+     - every node has its own stack
+     - ``studies/latch/write``: both values written and read back at nine corners on the schematic and the extracted netlist
+   * - R39
+     - stacks of 0.42 um write 17 of 18 values at nine corners (fs, 1.60 V, 100 C fails)
+     - medium
+     - stacks of at least 0.64 um, core L 0.15 um
+     - ``studies/latch/sweep`` (stacks from 0.64 um) and ``studies/latch/write`` at the chosen 0.84 um
+   * - R40
+     - at ss, 1.60 V, 100 C with GATE low, a free ``op`` settles in the other stored state and leaks about 2.1 nA where the cell leaks about 0.4 nA, so an energy window that waits for 1 nA of it never closes
+     - medium
+     - the stored state set by ``.nodeset`` before every operating point; leakage states that carry Q; the internal energy of D edges while GATE is low
+     - ``tests/tcl/characterise.test``: the nodeset line and its refusals, the job refusing a free operating point, and a D edge with GATE low at ss in both stored states that closes inside the limit and agrees with a batch run of four times the window (latch-nodeset-*, latch-free-op, latch-opaque-energy)
+   * - R41
+     - with a 1 stored and D equal, the middle node of n0's stack pulled below ground turns on the clock nfet and discharges n0, so its pairs with n3's pfet drain and n2's nfet drain flip the latch, and a layout could put them side by side
+     - medium
+     - each middle node counts as part of its node's nfet drain in the pair study, the pair rows and the distance check
+     - ``studies/latch/pairs`` (the middle-node pairs flip from 67.5 to 80 fC at the widths drawn); the eight middle-node pair rows in ``tests/tcl/place.test`` and on the built GDS in ``tests/test_pairs.py``, with a middle node one grid step too close that fails
+   * - R42
+     - at ss, 1.60 V, 100 C with GATE low, a D edge towards the stored value couples the off data nfet's drain, the middle node, to -0.26 V; it floats there, the clock nfet under the node conducts, and the supply current stays over 1 nA above the operating point's for about 50 ns (51 ns at tt)
+     - medium
+     - windows of D edges while GATE is low grow up to the characteriser's stated limit of 400 ns, as every window does
+     - ``tests/tcl/characterise.test`` (latch-opaque-energy): windows of up to 65 ns at ss close inside the limit
+   * - R43
+     - a cut of the diffusion costs two sites on this grid, not one, so the plan's flip-flop of 42 nfets and 7 cuts needs about 56 of its 59 sites, not 49; cross-row pairs are safe only where the rows keep apart
+     - low
+     - the placer already costs a cut two sites; the latch's rows stand near the gap (nfets) and at the rail (pfets), 2.6 um apart
+     - ``tests/tcl/place.test`` (the cut of hcg_buf_2, the latch in at most 24 sites); the cross-row pair rows of the latch on the built GDS in ``tests/test_pairs.py``; the flip-flop's row in ``signoff/pending``
+   * - R44
+     - the sweep's rule picks a different point at tt and at ss and ignores energy: with 1.75 fF on each node the fastest points cost about 20 % more energy than 0.64 um stacks with 0.42 um core pfets
+     - low
+     - the rule is stated (least worse-edge D to Q at tt among the points that write at nine corners) and the table gives ss and the energy beside it
+     - ``studies/latch/sweep`` and its table in the latch's documentation; the energy miss in ``signoff/pending``
 
 The tap's implant bands
 -----------------------
@@ -300,7 +360,7 @@ The fault of the tap's implants at a diagonal abutment (the last row under "Foun
 Found while building
 --------------------
 
-The generator and the characteriser as built met eight more faults, each fixed at its cause:
+The generator and the characteriser as built met eleven more faults, each fixed at its cause:
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +393,12 @@ The generator and the characteriser as built met eight more faults, each fixed a
    * - once the latch was 32 sites wide, sign-off's abutment array put a tap diagonally next to a tap in the neighbouring row, and the two taps' nsdm and their neighbours' psdm met at one corner point at the shared rail (nsdm.1, nsdm.2, psdm.1 and psdm.2 at x = 25.30 um, y = 25.50 um and at x = 53.36 um, y = 30.60 um of the array)
      - the tap keeps a 0.38 um band of the row's own implant along each rail edge, and its tap diffusions end 0.125 um inside the bands (``doc/template.rst``)
      - the abutment check of ``signoff run signoff/hcg.toml``
+   * - the pull-down latch's nfet row needs six runs of diffusion with its core nfets at 0.42 um beside 0.64 um stacks, since each unit has one VGND end and a 0.42 um and a 0.64 um finger cannot share a column (poly.7 and poly.4, the first row above), so 29 sites where the latch must fit 24
+     - the core nfets take the stack's width, and so does MNDC, so that a node's stack and its core nfet share the node's column and one run holds all four strips (23 sites); the width sweep holds the core nfets at the stack's width and gives the 0.42 um case beside it
+     - ``tests/tcl/place.test`` (the latch in at most 24 sites); ``studies/latch/sweep``
+   * - a latch whose nfets stand near the gap routed GATE to gate contacts below three clock nfets, on the rail side, where nothing joined the contact's pad to its gate: the placer offered such places, and LVS of ``signoff extract`` found three GATE gates on nets of their own
+     - the placer offers a gate contact only on the gap side of every device that it feeds
+     - ``tests/tcl/place.test`` (gate-contacts-joined-*): every contact offered in the latch drawn at the rail, near the gap and against the gap, and in hcg_inv_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4, is joined by poly to each gate of its group; the latch's cases fail on the placer before the fix
+   * - a label on a net with no contact, such as a stack's middle node, was silently left out, because labels were put only on contact straps
+     - such a net is labelled on its diffusion, and a label that finds neither stops the generator with the net's name
+     - ``studies/latch/pairs``, whose extracted decks strike w0 to w3 by name and fail when a net is missing; ``tests/test_pairs.py`` on the built latch, whose middle-node rows read the diffusion labels

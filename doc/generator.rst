@@ -204,14 +204,17 @@ Widths and areas from ``signoff run signoff/hcg.toml`` in ``make check`` of this
 
 MAJ3 X1 is two sites wider than the kit's: one site for the cut before the output inverter and one for the cell margins. hcg_buf_8 is narrower because its fingers use the taller rows.
 
-The DICE latch trial
---------------------
+The DICE latch
+--------------
 
-The latch of the plan (a GATE inverter for each write gate and a D input stage of two independent write drivers, 38 transistors) is the library cell hcg_dlxtp_1 (``generator/topology/dlxtp.tcl``, ``doc/latch.rst``). It is drawn in 32 sites (14.72 um, 75.072 um2, against 12 sites and 15.014 um2 for the kit's dlxtp_1), one of them left empty because the router finds no way through in 31, and passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/hcg.toml``. The 31 pair rows of its table stand at least 1.38 um apart, as the placer checks and ``checks/pairs.py`` measures on the GDS; seven more pairs of the pair study do not, and are listed misses.
+The latch hcg_dlxtp_1 (``generator/topology/dlxtp.tcl``, described in the latch's own document) is 26 transistors with a pull-down write stack on each storage node, drawn in 23 sites (10.58 um, 53.958 um2, against 12 sites and 15.014 um2 for the kit's dlxtp_1). It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/hcg.toml``, and the 16 pair rows of its table stand at least 1.38 um apart, as the placer checks and ``checks/pairs.py`` measures on the GDS.
 
-The order that routes builds the pfet row as a copy of the nfet row with the nodes two places on. In DICE, MN0 and MP2 are both gated by n1, MN1 and MP3 by n2, MN2 and MP0 by n3 and MN3 and MP1 by n0, and every GATE inverter's nfet and pfet share GATE, so each of these columns crosses the gap with one poly line and one contact. Only the four write-gate columns are cut in the gap (GATE on the nfet, the inverter's output on the pfet). Five diffusion runs are needed, since n0 and n2 (and n1 and n3) may not share the D (or db) column and the wider output inverter stands alone, so the four cuts cost four sites. The router finishes in 5 of its 60 rounds, in about 6 s of tclsh.
+Its nfet row is one run of diffusion for the four write stacks, the four core nfets and MNDC, since a node's stack and its core nfet share the node's column and each strip shares its VGND ends with the next. That needs every device of the run at one width, so the core nfets take the stack's width (a cut costs two sites, and six runs would take 29 sites). The nfets stand near the gap and the pfets at their rail, and each core pfet stands over the core nfet with the same gate. The stacks' middle nodes w0 to w3 and the guard gate's s1 and t1 have no contact, so they carry their labels on their diffusion. The order was picked from 114 trials of orders, alignments and widths, 45 of which routed, by the extracted wiring capacitance of the storage nodes, da and dc.
 
-A first order, with one run for each node and the pfet row matched to the nfet row device for device, had eight columns cut in the gap. It placed in 28 sites but did not route: after 60 rounds the GATE contact of the second GATE inverter and the li1 of ``g1``, which crossed the gap on the column beside it, still claimed neighbouring li1. Of 40 orders of the 26-site kind that were tried in tclsh, 11 routed, and the one kept has the shortest wiring (474 grid nodes of li1 and met1).
+Gate contacts
+-------------
+
+A gate contact is offered only on the gap side of each device that its group feeds. A latch drawn with its nfets near the gap once routed GATE to contacts below three clock nfets, where nothing joined the pad to the gate, and LVS of the extraction found the open. ``tests/tcl/place.test`` now requires every contact offered in the latch, at each alignment, and in the combinational cells to reach each gate of its group through poly.
 
 Limits
 ------

@@ -1,7 +1,7 @@
 The DICE latch hcg_dlxtp_1
 ==========================
 
-hcg_dlxtp_1 is a transparent-high latch (Q = D while GATE is high) that stores its state in a DICE ring of four nodes. D's true value is written into n0 and n2 and its inverse into n1 and n3. Each node is pulled up by a pfet gated by the node before it and pulled down by an nfet gated by the node after it, so one struck node cannot pull its neighbours with it, and the other three restore it. The table is ``generator/topology/dlxtp.tcl``.
+hcg_dlxtp_1 is a transparent-high latch (Q = D while GATE is high) that stores its state in a DICE ring of four nodes. D's true value is held in n0 and n2 and its inverse in n1 and n3. Each node is pulled up by a pfet gated by the node before it and pulled down by an nfet gated by the node after it, so one struck node cannot pull its neighbours with it, and the other three restore it. The latch is written by pulling down only: every node has a stack of two nfets to VGND, a clock nfet on GATE next to the node and a data nfet below it. The table is ``generator/topology/dlxtp.tcl``.
 
 Circuit
 -------
@@ -13,200 +13,286 @@ Circuit
      - Drain
      - Gate
      - Source
+     - Width (um)
      - Role
    * - MP0 to MP3
      - ni
      - n(i-1)
      - VPWR
+     - 0.64
      - ring pull-ups
    * - MN0 to MN3
      - ni
      - n(i+1)
      - VGND
+     - 0.84
      - ring pull-downs
-   * - MNW0 to MNW3
+   * - MC0 to MC3
      - ni
      - GATE
-     - dt (n0, n2) or db (n1, n3)
-     - write gates, nfet side
-   * - MPW0 to MPW3
-     - ni
-     - gi
-     - dt or db
-     - write gates, pfet side
-   * - MNG0 to MNG3, MPG0 to MPG3
-     - gi
-     - GATE
-     - VGND, VPWR
-     - one GATE inverter for each write gate
+     - wi
+     - 0.84
+     - clock nfets of the write stacks
+   * - MD0 to MD3
+     - wi
+     - da (n0, n2) or dc (n1, n3)
+     - VGND
+     - 0.84
+     - data nfets of the write stacks
    * - MNDA, MPDA
      - da
      - D
      - VGND, VPWR
+     - 0.65, 0.64
      - D inverter, the only load of D
-   * - MNDT, MPDT
-     - dt
-     - da
-     - VGND, VPWR
-     - write driver of n0 and n2
    * - MNDC, MPDC
      - dc
      - da
      - VGND, VPWR
-     - inverter that no write gate loads
-   * - MNDB, MPDB
-     - db
-     - dc
-     - VGND, VPWR
-     - write driver of n1 and n3
+     - 0.84, 0.84
+     - da's inverter
    * - MNQ2, MNQ0, MPQ2, MPQ0
      - qb (through s1 and t1)
      - n2, n0
      - VGND, VPWR
+     - 0.65, 0.64
      - inverting guard gate on n0 and n2
    * - MNO, MPO
      - Q
      - qb
      - VGND, VPWR
+     - 0.65, 1.00
      - output inverter
 
-That is 38 transistors. Every write gate has its own GATE inverter, because a shared one is a single point of failure: in the second review's study, 100 fC on a shared GATE_B opened all four write gates at once and the latch took the value on D (from about 60 fC at ss, 1.60 V, 100 °C, on schematic), while with one inverter for each write gate a strike opens one gate and disturbs one node, which the ring restores.
+That is 26 transistors, against 38 in the latch that it replaces, which wrote each pair of nodes through transmission gates from two shared drivers.
 
-The D input stage
------------------
+While GATE is high and D is high, da is low and dc is high, so the stacks of n1 and n3 pull them down. The core pfets MP0 and MP2, gated by n3 and n1, then raise n0 and n2, and MN0 and MN2, gated by n1 and n3, turn off. D low writes the other way round. A stack only ever fights a core pfet, never a core nfet, and the cell needs neither write pfets nor a GATE inverter. Every node has its own stack, because writing only n0 and n2 never writes a 1: n1 and n3 switch only after n0 and n2 have crossed, so the written pair fights a core nfet alone (finding R38).
 
-D drives the gate of one inverter and nothing else. Its output da drives two inverters: the write driver of n0 and n2, whose output is dt, and an inverter whose output dc no write gate loads. dc drives the write driver of n1 and n3, whose output is db. Each write driver therefore takes its input from a node that no write gate loads, and neither takes it from the other driver's output. So D's pin capacitance is that of one small inverter, and the current that writes the core comes from the latch's own supply. db follows D one inverter later than dt.
+No internal net can open more than one write path. The clock nfets take the GATE pin itself, and da and dc each drive two data nfets, which cannot write while their clock nfets are off. In the 38-transistor latch one driver fed the transmission gates of n0 and n2, and 100 fC pulling it below ground with D equal to the stored value opened both and flipped the latch at sf, 1.60 V, -40 °C (findings R30 and R36). ``tests/test_write_paths.py`` reads the CDL and requires 26 devices, every clock nfet on GATE and no internal net on the gate of two clock nfets (``checks/write_paths.py``); a copy of the table with da on one clock gate fails it.
 
-An earlier form of the latch wired D straight to the write gates of n0 and n2. While GATE was high, the D pin then charged n0 and n2 and fought the ring, and its capacitance was 33.4 fF at tt (31.2 fF at ss) against 1.77 fF for the kit's dlxtp_1, so an X1 driver upstream saw the load of about twenty inverters and the energy of a write was missing from the latch's own figures. A stage of one inverter whose output db feeds both the write gates of n1 and n3 and the inverter for n0 and n2 is not enough either (finding R17). While db pulls n1 and n3 up against the ring's nfets, it stays near 0.19 V, the true-value inverter then holds its output high, and the old 1 is written back into n0 and n2. That stage needs a db pfet of 1.4 um at tt and 1.6 um at ff, -40 C, 1.95 V, so a width chosen at the slow corners fails at two Liberty corners. With the two drivers independent, every device at 0.42 um writes both values at the five Liberty corners and at sf and fs at 1.60 V, 100 C and -40 C (``studies/latch/write``).
+D loads one inverter, and GATE four clock nfets. The output stage reads n0 and n2 through an inverting guard gate and then an inverter, so Q = D. While n0 and n2 agree the guard gate drives qb, and when a strike sets them apart it floats and qb holds. The storage nodes, the stacks' middle nodes w0 to w3, da, dc, qb and the guard gate's inner nodes s1 and t1 are labelled in the layout, so that benches reach them after extraction (``xh.w0``). A node with no contact, such as a middle node, carries its label on its diffusion.
 
-The stage was first built with D driving two inverters, the db driver and the inverter whose output fed the dt driver (36 transistors). On the extracted layout at tt its D capacitance was 3.64 fF, over the 3 fF that an ordinary input may load its driver with, so the stage gained the inverter for dc and D now drives one gate (finding R33).
+Widths
+------
 
-GATE keeps the load of four inverters and four write nfets, 13.1 fF at tt against 1.75 fF for the kit's dlxtp_1. A shared buffer on GATE would cut that load, but its output would be one node whose strike opens all four write gates at once, which is the failure that one inverter for each write gate removes.
+The stacks must be at least 0.64 um wide, because stacks of 0.42 um fail to write at fs, 1.60 V, 100 °C (finding R39). The widths were picked on the schematic with each net's wiring capacitance from an extracted layout added, since wiring nearly doubled the write time of the 38-transistor latch (finding R37). ``studies/latch/sweep`` sweeps the stacks (0.64, 0.84 and 1.0 um) against the core pfets (0.42 and 0.64 um) with the wiring of the first extracted layout, at tt and at ss, 1.60 V, 100 °C, and takes the point with the least worse-edge D to Q at tt that writes both values at all nine corners of the write study.
 
-The output stage reads the two nodes that hold D, n0 and n2, through an inverting guard gate and then an inverter, so Q = D. While n0 and n2 agree the guard gate drives qb, and when a strike sets them apart it floats and qb holds, so a strike on one node does not glitch Q. Reading n1 and n3 through the same stage would give Q = !D, as the review's strike study found.
+The first run of the sweep chose 0.84 um stacks with 0.42 um core pfets, at 562 ps from D to Q at tt. Its stage deck (``studies/latch/sweep/stage_tt_025C_1v80.sp``) showed where the time went on the D rise: dc rising through a 0.42 um MPDC (96 ps), n0 rising through a 0.42 um core pfet (182 ps) and qb falling through the 0.42 um guard nfets (123 ps). MPDC went to 0.84 um, MNDA and the guard nfets to 0.65 um, and MPDA and the guard pfets to 0.64 um, no wider, since D must stay under 3 fF. With those widths the sweep, run again, chose 0.84 um stacks with 0.64 um core pfets (``studies/latch/sweep``, run of 2026-12-20):
 
-Placement and node pairs
-------------------------
+.. list-table::
+   :header-rows: 1
 
-Two storage nodes can be upset together by one particle that deposits charge on both of their drains. With a 1 stored, the sensitive drain pairs of the ring are the nfet drains of n0 and n2 (and the pfet drains of n1 and n3), and a node's nfet drain with its neighbour's pfet drain (n0 with n3, n2 with n1); with a 0 stored, the other polarities (n1 with n0, n3 with n2). A strike on a GATE inverter's output gi opens its write gate's pfet, and a strike that pushes a driver's output past a rail opens its write gates, so pairs with those nets can flip the latch too. The pair study (``studies/latch/pairs``) finds 38 pairs that flip below 100 fC. The table names 31 of them, and the placer refuses an order that puts any of them closer than ``node_separation`` (1.38 um, edge to edge in the plane). ``checks/pairs.py`` measures the same distances on the built GDS with KLayout, tracing the source and drain diffusion through contacts, li1 and met1 to the labels:
+   * - Stack (um)
+     - Core pfet (um)
+     - D to Q at tt, worse edge (ps)
+     - D rise and fall at tt (fJ)
+     - D to Q at ss, worse edge (ps)
+     - Writes at nine corners
+   * - 0.64
+     - 0.42
+     - 525.7
+     - 271.3
+     - 814.0
+     - 9
+   * - 0.64
+     - 0.64
+     - 498.9
+     - 313.0
+     - 809.6
+     - 7
+   * - 0.84
+     - 0.42
+     - 530.6
+     - 286.5
+     - 806.8
+     - 9
+   * - **0.84**
+     - **0.64**
+     - **483.1**
+     - **317.6**
+     - **739.1**
+     - **9**
+   * - 1.0
+     - 0.42
+     - 544.6
+     - 301.9
+     - 823.4
+     - 9
+   * - 1.0
+     - 0.64
+     - 487.7
+     - 329.9
+     - 736.2
+     - 9
+
+The energy is the supply's, load included, with 10 fF on Q. The core nfets take the stack's width, because the layout draws a node's stack and its core nfet in one diffusion and a 0.42 um core nfet cannot share a column with a wider stack nfet. Held at 0.42 um they would save 24 ps at the chosen point, and the nfet row would then need six runs of diffusion and about 29 sites. Sizing by the paper's method comes later and may move these widths.
+
+Layout
+------
+
+The cell is 23 sites wide (10.58 um by 5.10 um, 53.958 um²). The nfet row is one diffusion from VGND to dc: each node's strip (VGND, data nfet, middle node, clock nfet, node, core nfet, VGND) shares its VGND ends with the next, and MNDC closes the run. The guard gate with MNDA and the output nfet follow in two more runs, each cut costing two sites. The nfets stand near the gap and the pfets at their rail, which keeps every cross-row pair well over ``node_separation`` apart. Each core pfet stands over the core nfet with the same gate (MP3 over MN1, MP2 over MN0, MP1 over MN3, MP0 over MN2), so those columns cross the gap on one poly line.
+
+.. figure:: ../build/doc/hcg_dlxtp_1.png
+   :width: 100%
+
+   hcg_dlxtp_1, drawn from the built GDS by KLayout (``make picture``, not committed). The nfet row runs along the bottom half, one diffusion for the four stacks and core nfets from the left, then the guard gate with MNDA and the output nfet. The storage nodes are labelled on the li1 straps of their nfet drains, and the stacks' middle nodes on their own diffusion.
+
+The orders were searched with a scratch script that is not kept in the project. At 0.64 um stacks 91 tables (orders and alignments of the rows) were tried, and 30 routed and passed the extraction's LVS, 10 of them in 23 sites, 15 in 24 and 5 in 25. Twelve of them were tried again at 0.84 um (8 routed) and eleven at the final widths (7 routed, four of them in 23 sites). Of those the order drawn has the least wiring on the four storage nodes, da and dc together (16.4 fF), 0.01 fF under the best order in 24 sites. None was tried below 23 sites, which the nfet row's 17 gates and two cuts set. The extracted wiring of each net, from ``checks/wiring.py`` on ``signoff extract`` of the cell as committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - n0
+     - n1
+     - n2
+     - n3
+     - da
+     - dc
+     - qb
+     - GATE
+     - D
+   * - Wiring (fF)
+     - 3.311
+     - 1.828
+     - 3.815
+     - 2.166
+     - 3.173
+     - 2.130
+     - 1.858
+     - 2.598
+     - 0.651
+
+The 38-transistor latch had 3.3 to 4 fF on each storage node. n0 and n2 keep about that much, because the guard gate that reads them stands apart at the right, and n1 and n3 have about half. The aim was about half on every storage node, so n0 and n2 miss it.
+
+Node pairs
+----------
+
+Two storage nodes can be upset together by one particle that deposits charge on both of their drains. The pair study (``studies/latch/pairs``, ss, 1.60 V, 100 °C, bare schematic) strikes every pair of the 22 strike sites with equal charge, for both stored values and with D equal and opposite. Fourteen pairs flip at or below 100 fC. The core pairs flip with D either way, from 30 fC (a node's nfet drain with the pfet drain of the node before it) and 45 fC (the nfet drains of the two nodes that hold a 1). A stack's middle node is a second collector for its node: with D equal to the stored value its data nfet is off, a strike pulls it below ground, and the clock nfet then discharges the node (finding R41). Its pairs flip from 67.5 to 80 fC. No pair with da, dc, s1, t1, qb or Q flips.
+
+The table names every flipping pair and the two same-polarity pfet pairs, 16 rows, and the placer refuses an order that puts any of them closer than ``node_separation`` (1.38 um, edge to edge in the plane). ``checks/pairs.py`` measures the same distances on the built GDS with KLayout, tracing each net's diffusion through contacts, li1 and met1 to its li1 label, or reading a middle node's diffusion label. ``tests/test_pairs.py`` requires every row to pass on the built latch and to agree with the placer to 1 nm:
 
 .. list-table::
    :header-rows: 1
 
    * - Pairs
+     - Least flipping charge at ss (fC)
      - Least distance (um)
    * - the eight ring pairs
-     - 3.830 (n1 and n3, both rows)
-   * - 17 pairs with a GATE inverter's output
-     - 1.560 (n0 nfet and g3)
-   * - 6 pairs of a driver's pfet drain with a node's nfet drain or a gi
-     - 3.938 (n2 nfet and db)
+     - 30 to 45, or no flip (pfet pairs)
+     - 2.450 (n0 and n2 nfet, n1 and n3 nfet)
+   * - a middle node with a neighbour's pfet drain
+     - 67.5 to 70
+     - 2.839 (w0 and n3 pfet, w2 and n1 pfet)
+   * - a middle node with the other node of its polarity
+     - 75 to 80
+     - 1.990 (w0 and n2 nfet, w3 and n1 nfet)
 
-The figures come from ``python3 checks/pairs.py build/gds/hcg_dlxtp_1.gds generator/topology/dlxtp.tcl`` on the cell as committed, and ``tests/test_pairs.py`` checks every pair of the built latch against the placer's own distances to 1 nm.
+Write and strike studies
+------------------------
 
-Seven pairs stand closer, and each is a listed miss in ``tests/tcl/misses.test`` with a row in ``signoff/pending``:
+``studies/latch/write`` writes a 1 and a 0 with 300 ps GATE pulses and reads them back at nine corners: the five Liberty corners, and sf and fs at 1.60 V at 100 °C and at -40 °C. It runs on the schematic with the wiring of the layout as drawn and on the extracted netlist, and both write and read back both values at every corner (run of 2026-12-20). D to Q with 10 fF on Q, worse edge, in ps:
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair
-     - Least flipping charge at ss (fC)
-     - Distance (um)
-   * - n0 nfet, g2
-     - 37.5
-     - 0.610
-   * - n1 nfet, g3
-     - 37.5
-     - 0.610
-   * - g2, g3
-     - 35
-     - 0.670
-   * - n1 pfet and n3 pfet, each with db's pfet drain
-     - 77.5
-     - 0.150
-   * - n0 pfet and n2 pfet, each with dt's pfet drain
-     - 90
-     - 0.150
+   * - Corner
+     - Schematic
+     - Extracted
+   * - tt, 1.80 V, 25 °C
+     - 477.5
+     - 478.7
+   * - ss, 1.60 V, 100 °C
+     - 729.4
+     - 729.4
+   * - ff, 1.95 V, -40 °C
+     - 349.4
+     - 349.1
+   * - sf, 1.80 V, 25 °C
+     - 487.4
+     - 490.9
+   * - fs, 1.80 V, 25 °C
+     - 485.8
+     - 485.0
+   * - sf, 1.60 V, 100 °C
+     - 587.6
+     - 592.2
+   * - sf, 1.60 V, -40 °C
+     - 655.8
+     - 662.4
+   * - fs, 1.60 V, 100 °C
+     - 630.6
+     - 629.4
+   * - fs, 1.60 V, -40 °C
+     - 593.9
+     - 595.8
 
-The first three are GATE inverter pairs (latch-gate-pairs). In the latch before the input stage three of them stood too close as well (n0 and g2, n1 and g3, n3 and g1). Of the orders that keep all 20 apart, found by a scratch search over the runs of diffusion that is not kept in the project, 34 were tried and none routed in 28 sites, nor 10 of them with one more site; 6 orders with one or two of them close did not route either. The last four cannot be placed apart in any order (latch-driver-pairs): a write pfet's source is its driver's output and its drain is the node, one gate apart.
-
-The pfet row repeats the nfet row with the nodes two places on. In DICE, MN0 and MP2 are both gated by n1 (and MN1 and MP3 by n2, MN2 and MP0 by n3, MN3 and MP1 by n0), so each such column crosses the gap with one poly line and one contact, and only the four write-gate columns (GATE on the nfet, gi on the pfet) are cut in the gap. The write gates of n0 and n2 share dt as their source, as those of n1 and n3 share db, so the pfet over a write nfet is the write pfet of the node two places on. The dt and dc inverters share their gate column pair (da). Every gi, da, dc and the guard gate's output qb can only end a run of diffusion, so the 19 nfets need five runs, and the wider output inverter stands alone. The router found no way through in 31 sites: of 63 orders of the 38-transistor latch that we tried, the one drawn is the only one that routed, with one empty site after its first run. It is 32 sites wide (14.72 um by 5.10 um, 75.072 um²), six sites more than before the input stage, against 12 sites and 15.014 um² for the kit's dlxtp_1, which has no hardening.
-
-.. figure:: ../build/doc/hcg_dlxtp_1.png
-   :width: 100%
-
-   hcg_dlxtp_1, drawn from the built GDS by KLayout (``make picture``, not committed). The storage nodes are labelled on the li1 straps of their nfet drains, the boxes near the bottom: from the left n3 (x = 3.22 um), n2 (4.14 um), n1 (7.36 um) and n0 (10.12 um). The GATE inverter outputs g0 to g3 and the input stage's da, dc, dt and db are labelled in the same way. Benches reach them after extraction by these names.
-
-The fault latch_dropped_contact
--------------------------------
-
-``tests/faults/latch_dropped_contact.patch`` makes the placer leave out the contact cut on the nfet drain of n1 while its li1 strap and routes stay. sign-off plants it in a copy of the project, rebuilds the latch with ``make build/mag/hcg_dlxtp_1.mag`` and requires LVS to fail, which it does.
-
-Widths
-------
-
-Every transistor of the core, the write gates, the GATE inverters, the D input stage and the guard gate is 0.42 um wide, and the output inverter is 0.65 um (nfet) and 1.00 um (pfet). The write study (``studies/latch/write``) first chose wider pfets for the GATE and D inverters (0.64 um) and a wider guard gate (0.65 and 1.00 um), after the kit's dlxtp_1; with them the pfet row's runs split at every width change, and the cell grew to 34 sites and no longer routed. At the widths drawn, its ``run.sh`` writes a 1 and a 0 and reads them back at the five Liberty corners and at sf and fs at 1.60 V, 100 °C and -40 °C, with every write device at the least width. At ss the latch needs a 180 to 200 ps GATE pulse and 380 to 400 ps of setup on schematic, against 80 and 100 to 120 ps when D drove n0 and n2 itself, and a 0.64 um core does not take a value at all, so the core can only grow with the drivers (finding R31).
-
-Node pairs
-----------
-
-The pair study (``studies/latch/pairs``, at ss, 1.60 V, 100 °C, on schematic) strikes both drains of a pair with equal charge, with D opposite to the stored value. 100 fC on any single site holds, the input stage's nets included. With a 1 stored, the nfet drains of n0 and n2 flip the latch from 30 fC, and a node's nfet drain with its neighbour's pfet drain (n0 with n3, n2 with n1) from 17.5 fC; with a 0 stored, the mirror pairs flip from 27.5 fC and 17.5 fC. The 20 pairs with a gi flip from 30 to 72.5 fC. A driver's pfet drain pushed above VPWR (db with a 1 stored, dt with a 0) opens both of its write pfets a little, and with a strike on a node or a gi it flips the latch from 67.5 fC. No pair with da or dc flips.
-
-A strike on a driver's output with D opposite moves the stored nodes by 43 mV at most. With D equal to the stored value the driver is held by its pfet, and an nfet drain strike pulls it below VGND and opens both of its write gates' nfets. That holds up to 150 fC at ss, 1.60 V, 100 °C, but 100 fC flips the latch at sf, 1.60 V, -40 °C (finding R30, a listed miss). One driver for each write gate would remove it; that latch has 42 transistors, and none of 41 orders of it tried in 31 sites routed.
+``studies/latch/pairs`` also strikes each of the 22 sites alone with 100 fC (20 ps rise, 500 ps fall) while GATE is low, for both stored values and with D equal and opposite, 88 strikes a corner at the same nine corners, on the schematic and on the extracted netlist. A net with both an nfet and a pfet drain is pulled below ground and pushed above VPWR in separate strikes, and da, dc and the middle nodes are among the sites. No strike upsets the latch at any corner in either view, and the least separation between the nodes that hold a 1 and those that hold a 0, 2 ns after a strike, is 1.561 V (sf, 1.60 V, -40 °C, schematic). ``tests/tcl/strikes.test`` repeats the schematic strikes at sf, 1.60 V, -40 °C, where the 38-transistor latch flipped.
 
 Characterisation
 ----------------
 
-``characterise/latch.tcl`` runs the latch's job at each corner in one ngspice session. Its inputs are sources of up to four edges whose times and levels are deck parameters, so that write, hold and pulse sequences all run on the models loaded once. The D to Q arc is taken with GATE open, and the GATE to Q arc (``rising_edge``) by storing one value, moving D while GATE is low and opening GATE, for both edges of Q. Setup and hold of D against GATE falling, on GATE and D transitions of 0.01, 0.5 and 1.5 ns, are found by bisection to 0.5 ps. A trial passes only if the right value is still stored 2 ns after GATE closes and, for setup, where Q is to follow D, Q has passed 50 % within 1.1 times its unconstrained D to Q delay. The least GATE pulse is found the same way and is never narrower than the pulse's own ramp, as in the kit's tables. Leakage is the static power of every source in each of the six states of D, GATE and the stored value.
+``characterise/latch.tcl`` runs the latch's job at each corner in one ngspice session. The D to Q arc is taken with GATE open, and the GATE to Q arc by storing one value, moving D while GATE is low and opening GATE, for both edges of Q. Setup and hold of D against GATE falling and the least GATE pulse are found by bisection to 0.5 ps, and a trial passes only if the right value is still stored 2 ns after GATE closes.
 
-On the kit's dlxtp_1 at tt, with the kit's slew thresholds and 10 ps edges, this stored-value test gives a hold of -24.4 ps for D falling, against -26.1 ps in the kit's table, and -196.3 ps for D rising, against -183.5 ps. The second case is 12.8 ps apart and stays a listed miss. A hold trial with D falling 1 ns before GATE closes, where Q arrives as if unconstrained but a 0 is stored, is refused.
+An operating point does not fix a latch's stored value: with GATE low, leakage through the off clock nfets lets D pick it, and a free ``op`` settles with Q = D. At ss, 100 °C the two stored states leak 0.42 and 2.15 nA, so a window that waits for the wrong state's current never closes (finding R40). The job therefore sets the stored state with a ``.nodeset`` on n0 to n3 before every operating point, and its six leakage states carry Q, as the kit's do. D edges while GATE is low get their own internal energy in the Liberty, as the kit's dlxtp_1 has it. After such an edge a middle node can sit below ground for tens of nanoseconds and leak back slowly, so those windows take up to about 65 ns to close at ss, inside the 400 ns limit.
 
 Figures
 -------
 
-From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of the run of 2026-12-20 on the 38-transistor latch (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C). The latch before the input stage is the run of 2026-12-20 on commit 81b3b92.
+From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of the run of 2026-12-20 on the extracted 26-transistor latch (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C). The 38-transistor latch is the run of 2026-12-20 on commit 12dbdb6.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - hcg_dlxtp_1
-     - before the input stage
+     - 38-transistor latch
+     - limit
      - the kit's dlxtp_1
    * - D to Q rise and fall (ps)
+     - 479.2, 451.1
      - 712.5, 726.1
-     - 318.8, 325.2
+     - at most 500, worse edge
      - 362.1, 243.5
    * - GATE to Q rise and fall (ps)
+     - 361.3, 320.7
      - 432.9, 496.0
-     - 281.0, 334.0
+     -
      - 345.3, 288.5
    * - Setup, hold (ps)
+     - 272.7, -233.5
      - 480.1, -455.8
-     - 150.3, -79.3
+     - setup at most 300
      - 194.8, -25.7
    * - Least GATE pulse (ps)
+     - 128.1
      - 226.1
-     - 89.2
+     -
      - 194.9
    * - Energy of a rising and a falling Q through D (fJ)
+     - 283.17
      - 309.34
-     - 99.94
+     - at most 200
      - 40.88
    * - D and GATE capacitance (fF)
+     - 2.33, 6.06
      - 2.03, 13.12
-     - 33.41, 12.24
+     - at most 3 and 8
      - 1.77, 1.75
    * - Area (um²)
-     - 75.072
-     - 60.996
+     - 53.958 (23 sites)
+     - 75.072 (32 sites)
+     - at most 56.3 (24 sites)
      - 15.014
 
-D now loads its driver 1.15 times as much as the kit's D does, against 19 times before, and sign-off's arcs check measures 2.029 to 2.039 fF for it in ngspice. The price is speed and energy. The write current now comes from 0.42 um drivers behind the write gates instead of from the cell that drives D, so D to Q is twice as long as before and twice the kit's, and the setup is 2.5 times the kit's. The energy of a D arc is three times the earlier figure, because the drivers' fight with the ring during a write, which the upstream cell paid for before, is now drawn from the latch's own supply. The hold is negative by 456 ps because a change of D takes that long to reach the ring. The 36-transistor form of the stage, in which D drove two inverters, measured 493.3 and 649.6 ps from D to Q and 244.17 fJ at tt, with 3.64 fF on D. The drivers can now grow without loading D, and their widths are the sizing step's to choose (``sizing:run:hcg_dlxtp_1`` in ``signoff/pending``). The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule; the stored-value test on the kit's cell is compared with its table in the section above.
+Every figure meets its limit but the energy, which misses by 42 %. At ss, 1.60 V, 100 °C the latch's D to Q is 732.4 and 699.8 ps against the kit's 725.8 and 476.7 ps, its setup 428.0 ps against 428.3 ps, and its least GATE pulse 212.7 ps against 418.1 ps. The energy of a write is the fight of the stacks with the core pfets and the charge of about 18 fF of wiring on the nodes that switch (n0 to n3, da, dc and qb), and it is seven times the kit's. Less wiring on n0 and n2, which the guard gate's place at the right end lengthens, is the layout's lever on it, and narrower core pfets the circuit's. The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule.
 
-At ff, -40 C the D to Q rise at 23 ps and 181.3 fF reads 1354 ps in the table and 1355 ps in sign-off's arcs check.
+The fault latch_dropped_contact
+-------------------------------
+
+``tests/faults/latch_dropped_contact.patch`` makes the placer leave out the contact cuts on the nfet drain of n1, the column that MC1 and MN1 share, while its li1 strap and routes stay. sign-off plants it in a copy of the project, rebuilds the latch with ``make build/mag/hcg_dlxtp_1.mag`` and requires LVS to fail.
 
 Not built yet
 -------------
 
-The latch is not sized against spread, and no strike bench runs on its extracted netlist. Three gate-input pairs and the four pairs of a driver with the nodes that it writes stay closer than ``node_separation``, and a strike on a driver's output with D equal to the stored value flips the schematic latch at sf, 1.60 V, -40 C (finding R30). These are rows in ``signoff/pending``.
+The latch is not sized against spread, and the strike bench that sign-off runs on its extracted netlist at fifteen corner points and over 200 mismatch samples is not written yet. The figures that miss their limits are rows in ``signoff/pending``.

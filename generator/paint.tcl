@@ -152,12 +152,30 @@ proc hcg::label_cell {topo placement routing ports} {
             [expr {[lsearch $ports $name] + 1}] $direction signal
     }
     foreach net [dict get $topo labels] {
+        set labelled 0
         foreach strap [dict get $placement straps] {
             lassign $strap g type owner x1 y1 x2 y2
             if {$owner eq $net} {
                 label_units $net locali $x1 $y1 $x2 $y2 "" "" ""
+                set labelled 1
                 break
             }
+        }
+
+        # an uncontacted series node, such as a stack's middle node, is
+        # labelled on its own diffusion
+        foreach type {nfet pfet} layer {ndiff pdiff} {
+            if {$labelled} {
+                break
+            }
+            set rects [place::net_diffusion $placement $net $type]
+            if {[llength $rects]} {
+                label_units $net $layer {*}[lindex $rects 0] "" "" ""
+                set labelled 1
+            }
+        }
+        if {!$labelled} {
+            fail [dict get $placement cell] "" "label names net $net, which has neither a contact nor diffusion to carry it"
         }
     }
 }

@@ -766,11 +766,18 @@ proc hcg::place::gate_candidates {placement group} {
             if {[llength $columns] > 1} {
                 lappend poly [list [expr {$first - $half_gate}] [expr {$y - $pad_y}] [expr {$last + $half_gate}] [expr {$y + $pad_y}]]
             }
-            # poly from each gate part to the bar, past its end cap
+            # poly from each gate part to the bar, past its end cap; a
+            # contact on the rail side of a device is never offered, since
+            # nothing would join its pad to the gate
             set reach {}
+            set facing 1
             foreach part [dict get $group parts] {
                 set px [column_x [dict get $part g]]
                 lassign [dict get $part range] y1 y2
+                if {([dict get $part type] eq "nfet" && $y + $pad_y <= $y2) ||
+                    ([dict get $part type] eq "pfet" && $y - $pad_y >= $y1)} {
+                    set facing 0
+                }
                 if {[dict get $part type] eq "nfet" && $y + $pad_y > $y2} {
                     lappend poly [list [expr {$px - $half_gate}] $y2 [expr {$px + $half_gate}] [expr {$y + $pad_y}]]
                     lappend reach [list [expr {$px - $half_gate}] [expr {$y2 + $endcap}] [expr {$px + $half_gate}] [expr {$y + $pad_y}]]
@@ -780,7 +787,7 @@ proc hcg::place::gate_candidates {placement group} {
                 }
             }
 
-            set legal 1
+            set legal $facing
             foreach rect [dict get $placement diffusion_rects] {
                 set type [lindex $rect 0]
                 set box [lrange $rect 1 4]

@@ -47,6 +47,27 @@ def test_pair_one_grid_step_closer_fails(tmp_path):
     assert pairs.main([str(tmp_path / "a.gds"), str(tmp_path / "t.tcl")]) == 1
 
 
+def write_middle_node(path, gap_nm):
+    """A contacted n0 beside an uncontacted node w2 that carries a diffusion label."""
+    write_layout(path, gap_nm, ("n0", ""))
+    layout = db.Layout()
+    layout.read(str(path))
+    label = layout.layer(*pairs.LAYERS["diff_label"])
+    layout.top_cell().shapes(label).insert(db.Text("w2", db.Trans(420 + gap_nm + 210, 210)))
+    layout.write(str(path))
+    return path
+
+
+def test_middle_node_at_separation_passes(tmp_path):
+    results = pairs.check(write_middle_node(tmp_path / "a.gds", 1380), write_table(tmp_path / "t.tcl", ["n0:nfet w2:nfet"]))
+    assert [(round(apart, 3), passes) for _, apart, passes in results] == [(1.38, True)]
+
+
+def test_middle_node_one_grid_step_closer_fails(tmp_path):
+    results = pairs.check(write_middle_node(tmp_path / "a.gds", 1375), write_table(tmp_path / "t.tcl", ["w2 n0:nfet"]))
+    assert [(round(apart, 3), passes) for _, apart, passes in results] == [(1.375, False)]
+
+
 def test_unlabelled_node_fails(tmp_path):
     with pytest.raises(pairs.PairError, match="no nfet diffusion labelled n2"):
         pairs.check(write_layout(tmp_path / "a.gds", 1380, ("n0", "")), write_table(tmp_path / "t.tcl", ["n0:nfet n2:nfet"]))
@@ -88,5 +109,5 @@ def placer_distances():
 
 def test_latch_pairs_in_the_built_layout(library_build):
     results = pairs.check(library_build / "gds" / "hcg_dlxtp_1.gds", TABLE)
-    assert len(results) == 31 and all(passes for _, _, passes in results)
+    assert len(results) == 16 and all(passes for _, _, passes in results)
     assert [apart for _, apart, _ in results] == pytest.approx(placer_distances(), abs=0.001)

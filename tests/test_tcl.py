@@ -8,8 +8,7 @@ from conftest import ROOT
 TCL = ROOT / "tests" / "tcl"
 
 # cases of misses.test that fail today, each with its row in signoff/pending
-LISTED_MISSES = {"nand2-x2-routes", "nand2-x3-routes", "kit-hold-rising", "latch-gate-pairs", "latch-driver-pairs",
-                 "latch-driver-strike"}
+LISTED_MISSES = {"nand2-x2-routes", "nand2-x3-routes", "kit-hold-rising"}
 
 
 def run_suite(name):

@@ -315,6 +315,112 @@ test kit-hold-falling "the hold of D falling on the kit's dlxtp_1 at tt lies wit
     kit_hold 0
 } -result {1 0}
 
+# the stored value by .nodeset: the line, and netlists that cannot carry it
+test latch-nodeset-line "the .nodeset line sets each storage net of the extracted latch to its level" -body {
+    char::latch::nodesets [file join $::extracted hcg_dlxtp_1.spice] hcg_dlxtp_1 $char::latch::storage
+} -result {.nodeset v(x1.n0)={vdd*stored} v(x1.n1)={vdd*(1-stored)} v(x1.n2)={vdd*stored} v(x1.n3)={vdd*(1-stored)}}
+
+test latch-nodeset-refused "a missing netlist, one without a storage net and one cut off before .ends are refused" -body {
+    lmap name {absent.spice latch_no_n2.spice latch_open.spice} {
+        refusal {char::latch::nodesets [file join $::cases .. characterise $name] hcg_dlxtp_1 $char::latch::storage}
+    }
+} -match glob -result {{hcg_dlxtp_1: no extracted netlist at */absent.spice} {hcg_dlxtp_1: */latch_no_n2.spice has no net n2, so its stored value cannot be set} {hcg_dlxtp_1: */latch_open.spice holds no complete subcircuit hcg_dlxtp_1}}
+
+# The extracted latch at ss, 1.60 V, 100 C in a session of its own, with
+# the stored value set by .nodeset or, with no storage nets, left free
+proc ss_latch_deck {name storage} {
+    set description [char::description hcg_dlxtp_1 {D GATE} Q "D" 1]
+    set deck [file join $::scratch $name.sp]
+    char::latch::write_deck $deck $description [char::corners::find ss_100C_1v60] [file join $::extracted hcg_dlxtp_1.spice] $storage
+    return [list $deck $description]
+}
+
+test latch-free-op "without .nodeset an operating point with GATE low settles in the other stored value, and the job refuses it" -body {
+    lassign [ss_latch_deck free {}] deck description
+    set session [char::session::start $deck]
+    set message [refusal {char::latch::operating_points session $description 1.6}]
+    char::session::close_session $session
+    set message
+} -match glob -result {hcg_dlxtp_1: the operating point of D ? GATE 0 Q ? holds Q at * V}
+
+# A D edge with GATE low in a plain batch run of the same deck with each
+# window four times as long as the point's own, and the leakage taken as the
+# supply current at the end of each long window: the energies in fJ, and
+# whether Q held its value throughout
+proc opaque_batch {description slew load points} {
+    set deck [lindex [ss_latch_deck opaque_long $char::latch::storage] 0]
+    set ramp [char::options::ramp $slew]
+    set lines {}
+    set spans [dict create]
+    dict for {stored point} $points {
+        lassign [dict get $point windows] first second
+        set shape [char::latch::pair_shape $description 1.6 $slew $load \
+            [list char::latch::opaque_layout $ramp $stored] [expr {4 * $first - $ramp}] [expr {4 * $second - $ramp}]]
+        set windows [lmap time [dict get $shape windows] {format %.4f $time}]
+        lassign $windows t1 t2
+        set stop [lindex $windows end]
+        dict for {name value} [dict get $shape parameters] {
+            lappend lines "alterparam $name=$value"
+        }
+        lappend lines reset "tran ${char::options::largest_step_ps}p ${stop}n 0 ${char::options::largest_step_ps}p" \
+            "meas tran charge_${stored}_1 integ i(vpwr) from=${t1}n to=${t2}n" "meas tran charge_${stored}_2 integ i(vpwr) from=${t2}n to=${stop}n" \
+            "meas tran rest_${stored}_1 find i(vpwr) at=[expr {$t2 - 0.01}]n" "meas tran rest_${stored}_2 find i(vpwr) at=[expr {$stop - 0.01}]n" \
+            "meas tran low_$stored min v(Q) from=0 to=${stop}n" "meas tran high_$stored max v(Q) from=0 to=${stop}n"
+        dict set spans $stored [list [expr {$t2 - $t1}] [expr {$stop - $t2}]]
+    }
+    set values [batch_run [with_control $deck opaque_batch.sp $lines]]
+    set result [dict create]
+    dict for {stored lengths} $spans {
+        foreach edge {1 2} direction {rise fall} length $lengths {
+            set charge [dict get $values charge_${stored}_$edge]
+            set rest [dict get $values rest_${stored}_$edge]
+            dict set result $stored $direction [expr {-1.6 * ($charge - $rest * $length * 1e-9) * 1e15}]
+        }
+        dict set result $stored held [expr {[char::latch::level [dict get $values low_$stored] 1.6] eq $stored && \
+            [char::latch::level [dict get $values high_$stored] 1.6] eq $stored}]
+    }
+    return $result
+}
+
+# With GATE low at ss, 1.60 V, 100 C a free op can settle in the other
+# stored value, which leaks more than the cell, and a window that waits for
+# its current never closes. With the value set, both windows of each stored
+# value must close inside the limit, and each energy agree with the long
+# batch run within 5 % or 0.5 fJ.
+test latch-opaque-energy "D edges with GATE low at ss, 1.60 V, 100 C close their windows for both stored values and agree with windows four times as long" -body {
+    lassign [ss_latch_deck opaque $char::latch::storage] deck description
+    set slew [lindex $char::options::slews 0]
+    set load [lindex $char::options::loads 0]
+    set session [char::session::start $deck]
+    set operating [char::latch::operating_points session $description 1.6]
+    set points [dict create]
+    foreach stored {0 1} {
+        dict set points $stored [char::latch::opaque_point session $description 1.6 $operating $stored $slew $load]
+    }
+    char::session::close_session $session
+    set long [opaque_batch $description $slew $load $points]
+    set verdicts {}
+    dict for {stored point} $points {
+        set closed [expr {[tcl::mathfunc::max {*}[dict get $point windows]] < $char::options::longest_settle_ns}]
+        set agree [lmap direction {rise fall} {
+            set ours [expr {[dict get $point $direction energy] * 1000}]
+            set second [dict get $long $stored $direction]
+            expr {abs($ours - $second) <= max(0.5, 0.05 * abs($second))}
+        }]
+        lappend verdicts [list $closed {*}$agree [dict get $long $stored held]]
+    }
+    set verdicts
+} -result {{1 1 1 1} {1 1 1 1}}
+
+# D's own internal power in the Liberty
+test latch-opaque-power "D's internal_power takes the larger energy of the two stored values at each slew, and a table short of a slew fails" -body {
+    set zero {{rise {energy 0.002} fall {energy 0.008}} {rise {energy 0.004} fall {energy 0.006}}}
+    set one {{rise {energy 0.003} fall {energy 0.007}} {rise {energy 0.001} fall {energy 0.009}}}
+    set text [join [char::liberty::opaque_power_lines {0.01 0.1} [dict create 0 $zero 1 $one]] "\n"]
+    set values [regexp -all -inline {values\("[^"]*"\)} $text]
+    list $values [refusal {char::liberty::opaque_power_lines {0.01 0.1 1.0} [dict create 0 $zero 1 $one]}]
+} -result {{{values("0.0080000, 0.0090000")} {values("0.0030000, 0.0040000")}} {the D edges with GATE low hold 2 points for 3 slews}}
+
 # hand figures: gate oxide of 4.1 nm (Cox = 8.42 fF/um2) over the channel
 # area, plus the extracted wiring on A; and C V^2 of the largest load
 test input-capacitance-by-hand "hcg_inv_1's input capacitance lies within 25 % of its gate and wiring" -body {

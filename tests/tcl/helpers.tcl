@@ -168,3 +168,54 @@ proc bare_placement {sites straps} {
     }
     return [dict create sites $sites straps $list groups {}]
 }
+
+# Every gate contact that the placer offers, joined by poly to each gate of
+# its group: the pad, the bar and the fixed poly must touch in a chain from
+# the contact to every channel. Returns ok or the first open.
+proc candidate_opens {placement} {
+    set half_gate [hcg::template::u [expr {$hcg::template::gate_length / 2}]]
+    foreach group [dict get $placement groups] {
+        foreach candidate [hcg::place::gate_candidates $placement $group] {
+            set rects [concat [dict get $candidate poly] [dict get $group fixed]]
+            set reached [list [dict get $candidate pc]]
+            set left $rects
+            set grew 1
+            while {$grew} {
+                set grew 0
+                set still {}
+                foreach rect $left {
+                    set touches 0
+                    foreach seen $reached {
+                        if {[hcg::place::distance $rect $seen] == 0} {
+                            set touches 1
+                            break
+                        }
+                    }
+                    if {$touches} {
+                        lappend reached $rect
+                        set grew 1
+                    } else {
+                        lappend still $rect
+                    }
+                }
+                set left $still
+            }
+            foreach part [dict get $group parts] {
+                set x [hcg::place::column_x [dict get $part g]]
+                lassign [dict get $part range] y1 y2
+                set channel [list [expr {$x - $half_gate}] $y1 [expr {$x + $half_gate}] $y2]
+                set joined 0
+                foreach seen $reached {
+                    if {[hcg::place::overlaps $channel $seen]} {
+                        set joined 1
+                        break
+                    }
+                }
+                if {!$joined} {
+                    return "[dict get $group net] contact at g [dict get $candidate g], track [dict get $candidate k] does not reach [dict get $part device]"
+                }
+            }
+        }
+    }
+    return ok
+}

@@ -68,8 +68,29 @@ test folded-width-on-grid "a 4.00 um pfet folds into three fingers of 1.335 um, 
     list [dict get $placement counts MP6] [dict get $placement fingers MP6]
 } -result {3 1.335}
 
-test latch-pairs-placed "the latch table places with every sensitive pair at least node_separation apart" -body {
-    dict get [placement_of dlxtp 1] sites
-} -result 32
+test latch-pairs-placed "the latch table places in at most 24 sites with every sensitive pair at least node_separation apart" -body {
+    expr {[dict get [placement_of dlxtp 1] sites] <= 24}
+} -result 1
+
+# the latch's table at each alignment, so that contacts beside the rails
+# are offered too; a contact on the rail side of a device was once offered
+# with no poly to its gate
+foreach alignment {rail near gap} {
+    test gate-contacts-joined-latch-$alignment "every gate contact offered in the latch drawn $alignment joins its gates" -body {
+        regsub -all -line {^align .*$} [read [open [table_path dlxtp]]] "align    $alignment  nfet pfet" text
+        set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hcg_align_[pid].tcl]
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+        set result [candidate_opens [placement_of dlxtp 1 $path]]
+        file delete $path
+        set result
+    } -result ok
+}
+foreach {family drive} {inv 1 buf 8 maj3 1 maj3 4} {
+    test gate-contacts-joined-$family-$drive "every gate contact offered in hcg_${family}_$drive joins its gates" -body {
+        candidate_opens [placement_of $family $drive]
+    } -result ok
+}
 
 cleanupTests

@@ -5,499 +5,413 @@ timestamp 1
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 476 2982 1058
+rect -38 476 2154 1058
 << pwell >>
-rect 0 0 2944 408
+rect 0 0 2116 408
 << scnmos >>
-rect 123 47 153 131
-rect 215 47 245 131
-rect 583 47 613 131
-rect 675 47 705 131
-rect 767 47 797 131
-rect 859 47 889 131
-rect 951 47 981 131
-rect 1043 47 1073 131
-rect 1319 47 1349 131
-rect 1411 47 1441 131
-rect 1503 47 1533 131
-rect 1595 47 1625 131
-rect 1871 47 1901 131
-rect 1963 47 1993 131
-rect 2055 47 2085 131
-rect 2331 47 2361 131
-rect 2423 47 2453 131
-rect 2515 47 2545 131
-rect 2791 47 2821 177
+rect 123 151 153 319
+rect 215 151 245 319
+rect 307 151 337 319
+rect 399 151 429 319
+rect 491 151 521 319
+rect 583 151 613 319
+rect 675 151 705 319
+rect 767 151 797 319
+rect 859 151 889 319
+rect 951 151 981 319
+rect 1043 151 1073 319
+rect 1135 151 1165 319
+rect 1227 151 1257 319
+rect 1503 189 1533 319
+rect 1595 189 1625 319
+rect 1687 189 1717 319
+rect 1963 189 1993 319
 << scpmos >>
-rect 123 889 153 973
-rect 215 889 245 973
-rect 583 889 613 973
-rect 675 889 705 973
-rect 767 889 797 973
-rect 859 889 889 973
-rect 951 889 981 973
-rect 1043 889 1073 973
-rect 1319 889 1349 973
-rect 1411 889 1441 973
-rect 1503 889 1533 973
-rect 1595 889 1625 973
-rect 1871 889 1901 973
-rect 1963 889 1993 973
-rect 2055 889 2085 973
-rect 2331 889 2361 973
-rect 2423 889 2453 973
-rect 2515 889 2545 973
-rect 2791 773 2821 973
+rect 307 845 337 973
+rect 399 845 429 973
+rect 859 845 889 973
+rect 951 845 981 973
+rect 1227 805 1257 973
+rect 1503 845 1533 973
+rect 1595 845 1625 973
+rect 1687 845 1717 973
+rect 1963 773 1993 973
 << ndiff >>
-rect 2735 163 2791 177
-rect 67 110 123 131
-rect 67 76 75 110
-rect 109 76 123 110
-rect 67 47 123 76
-rect 153 106 215 131
-rect 153 72 167 106
-rect 201 72 215 106
-rect 153 47 215 72
-rect 245 110 301 131
-rect 245 76 259 110
-rect 293 76 301 110
-rect 245 47 301 76
-rect 527 110 583 131
-rect 527 76 535 110
-rect 569 76 583 110
-rect 527 47 583 76
-rect 613 110 675 131
-rect 613 76 627 110
-rect 661 76 675 110
-rect 613 47 675 76
-rect 705 106 767 131
-rect 705 72 719 106
-rect 753 72 767 106
-rect 705 47 767 72
-rect 797 110 859 131
-rect 797 76 811 110
-rect 845 76 859 110
-rect 797 47 859 76
-rect 889 110 951 131
-rect 889 76 903 110
-rect 937 76 951 110
-rect 889 47 951 76
-rect 981 106 1043 131
-rect 981 72 995 106
-rect 1029 72 1043 106
-rect 981 47 1043 72
-rect 1073 110 1129 131
-rect 1073 76 1087 110
-rect 1121 76 1129 110
-rect 1073 47 1129 76
-rect 1263 106 1319 131
-rect 1263 72 1271 106
-rect 1305 72 1319 106
-rect 1263 47 1319 72
-rect 1349 110 1411 131
-rect 1349 76 1363 110
-rect 1397 76 1411 110
-rect 1349 47 1411 76
-rect 1441 110 1503 131
-rect 1441 76 1455 110
-rect 1489 76 1503 110
-rect 1441 47 1503 76
-rect 1533 106 1595 131
-rect 1533 72 1547 106
-rect 1581 72 1595 106
-rect 1533 47 1595 72
-rect 1625 110 1681 131
-rect 1625 76 1639 110
-rect 1673 76 1681 110
-rect 1625 47 1681 76
-rect 1815 110 1871 131
-rect 1815 76 1823 110
-rect 1857 76 1871 110
-rect 1815 47 1871 76
-rect 1901 106 1963 131
-rect 1901 72 1915 106
-rect 1949 72 1963 106
-rect 1901 47 1963 72
-rect 1993 110 2055 131
-rect 1993 76 2007 110
-rect 2041 76 2055 110
-rect 1993 47 2055 76
-rect 2085 110 2141 131
-rect 2085 76 2099 110
-rect 2133 76 2141 110
-rect 2085 47 2141 76
-rect 2275 110 2331 131
-rect 2275 76 2283 110
-rect 2317 76 2331 110
-rect 2275 47 2331 76
-rect 2361 106 2423 131
-rect 2361 72 2375 106
-rect 2409 72 2423 106
-rect 2361 47 2423 72
-rect 2453 47 2515 131
-rect 2545 110 2601 131
-rect 2545 76 2559 110
-rect 2593 76 2601 110
-rect 2545 47 2601 76
-rect 2735 129 2743 163
-rect 2777 129 2791 163
-rect 2735 95 2791 129
-rect 2735 61 2743 95
-rect 2777 61 2791 95
-rect 2735 47 2791 61
-rect 2821 133 2877 177
-rect 2821 99 2835 133
-rect 2869 99 2877 133
-rect 2821 47 2877 99
+rect 67 286 123 319
+rect 67 252 75 286
+rect 109 252 123 286
+rect 67 218 123 252
+rect 67 184 75 218
+rect 109 184 123 218
+rect 67 151 123 184
+rect 153 151 215 319
+rect 245 286 307 319
+rect 245 252 259 286
+rect 293 252 307 286
+rect 245 218 307 252
+rect 245 184 259 218
+rect 293 184 307 218
+rect 245 151 307 184
+rect 337 286 399 319
+rect 337 252 351 286
+rect 385 252 399 286
+rect 337 218 399 252
+rect 337 184 351 218
+rect 385 184 399 218
+rect 337 151 399 184
+rect 429 286 491 319
+rect 429 252 443 286
+rect 477 252 491 286
+rect 429 218 491 252
+rect 429 184 443 218
+rect 477 184 491 218
+rect 429 151 491 184
+rect 521 151 583 319
+rect 613 286 675 319
+rect 613 252 627 286
+rect 661 252 675 286
+rect 613 218 675 252
+rect 613 184 627 218
+rect 661 184 675 218
+rect 613 151 675 184
+rect 705 151 767 319
+rect 797 286 859 319
+rect 797 252 811 286
+rect 845 252 859 286
+rect 797 218 859 252
+rect 797 184 811 218
+rect 845 184 859 218
+rect 797 151 859 184
+rect 889 286 951 319
+rect 889 252 903 286
+rect 937 252 951 286
+rect 889 218 951 252
+rect 889 184 903 218
+rect 937 184 951 218
+rect 889 151 951 184
+rect 981 286 1043 319
+rect 981 252 995 286
+rect 1029 252 1043 286
+rect 981 218 1043 252
+rect 981 184 995 218
+rect 1029 184 1043 218
+rect 981 151 1043 184
+rect 1073 151 1135 319
+rect 1165 286 1227 319
+rect 1165 252 1179 286
+rect 1213 252 1227 286
+rect 1165 218 1227 252
+rect 1165 184 1179 218
+rect 1213 184 1227 218
+rect 1165 151 1227 184
+rect 1257 286 1313 319
+rect 1257 252 1271 286
+rect 1305 252 1313 286
+rect 1257 218 1313 252
+rect 1257 184 1271 218
+rect 1305 184 1313 218
+rect 1447 305 1503 319
+rect 1447 271 1455 305
+rect 1489 271 1503 305
+rect 1447 237 1503 271
+rect 1447 203 1455 237
+rect 1489 203 1503 237
+rect 1447 189 1503 203
+rect 1533 189 1595 319
+rect 1625 305 1687 319
+rect 1625 271 1639 305
+rect 1673 271 1687 305
+rect 1625 237 1687 271
+rect 1625 203 1639 237
+rect 1673 203 1687 237
+rect 1625 189 1687 203
+rect 1717 305 1773 319
+rect 1717 271 1731 305
+rect 1765 271 1773 305
+rect 1717 237 1773 271
+rect 1717 203 1731 237
+rect 1765 203 1773 237
+rect 1717 189 1773 203
+rect 1907 305 1963 319
+rect 1907 271 1915 305
+rect 1949 271 1963 305
+rect 1907 237 1963 271
+rect 1907 203 1915 237
+rect 1949 203 1963 237
+rect 1907 189 1963 203
+rect 1993 305 2049 319
+rect 1993 271 2007 305
+rect 2041 271 2049 305
+rect 1993 237 2049 271
+rect 1993 203 2007 237
+rect 2041 203 2049 237
+rect 1993 189 2049 203
+rect 1257 151 1313 184
 << pdiff >>
-rect 67 944 123 973
-rect 67 910 75 944
-rect 109 910 123 944
-rect 67 889 123 910
-rect 153 948 215 973
-rect 153 914 167 948
-rect 201 914 215 948
-rect 153 889 215 914
-rect 245 944 301 973
-rect 245 910 259 944
-rect 293 910 301 944
-rect 245 889 301 910
-rect 527 944 583 973
-rect 527 910 535 944
-rect 569 910 583 944
-rect 527 889 583 910
-rect 613 944 675 973
-rect 613 910 627 944
-rect 661 910 675 944
-rect 613 889 675 910
-rect 705 948 767 973
-rect 705 914 719 948
-rect 753 914 767 948
-rect 705 889 767 914
-rect 797 944 859 973
-rect 797 910 811 944
-rect 845 910 859 944
-rect 797 889 859 910
-rect 889 944 951 973
-rect 889 910 903 944
-rect 937 910 951 944
-rect 889 889 951 910
-rect 981 948 1043 973
-rect 981 914 995 948
-rect 1029 914 1043 948
-rect 981 889 1043 914
-rect 1073 944 1129 973
-rect 1073 910 1087 944
-rect 1121 910 1129 944
-rect 1073 889 1129 910
-rect 1263 948 1319 973
-rect 1263 914 1271 948
-rect 1305 914 1319 948
-rect 1263 889 1319 914
-rect 1349 944 1411 973
-rect 1349 910 1363 944
-rect 1397 910 1411 944
-rect 1349 889 1411 910
-rect 1441 944 1503 973
-rect 1441 910 1455 944
-rect 1489 910 1503 944
-rect 1441 889 1503 910
-rect 1533 948 1595 973
-rect 1533 914 1547 948
-rect 1581 914 1595 948
-rect 1533 889 1595 914
-rect 1625 944 1681 973
-rect 1625 910 1639 944
-rect 1673 910 1681 944
-rect 1625 889 1681 910
-rect 1815 944 1871 973
-rect 1815 910 1823 944
-rect 1857 910 1871 944
-rect 1815 889 1871 910
-rect 1901 948 1963 973
-rect 1901 914 1915 948
-rect 1949 914 1963 948
-rect 1901 889 1963 914
-rect 1993 944 2055 973
-rect 1993 910 2007 944
-rect 2041 910 2055 944
-rect 1993 889 2055 910
-rect 2085 944 2141 973
-rect 2085 910 2099 944
-rect 2133 910 2141 944
-rect 2085 889 2141 910
-rect 2275 944 2331 973
-rect 2275 910 2283 944
-rect 2317 910 2331 944
-rect 2275 889 2331 910
-rect 2361 948 2423 973
-rect 2361 914 2375 948
-rect 2409 914 2423 948
-rect 2361 889 2423 914
-rect 2453 889 2515 973
-rect 2545 944 2601 973
-rect 2545 910 2559 944
-rect 2593 910 2601 944
-rect 2545 889 2601 910
-rect 2735 958 2791 973
-rect 2735 924 2743 958
-rect 2777 924 2791 958
-rect 2735 890 2791 924
-rect 2735 856 2743 890
-rect 2777 856 2791 890
-rect 2735 822 2791 856
-rect 2735 788 2743 822
-rect 2777 788 2791 822
-rect 2735 773 2791 788
-rect 2821 920 2877 973
-rect 2821 886 2835 920
-rect 2869 886 2877 920
-rect 2821 852 2877 886
-rect 2821 818 2835 852
-rect 2869 818 2877 852
-rect 2821 773 2877 818
+rect 251 922 307 973
+rect 251 888 259 922
+rect 293 888 307 922
+rect 251 845 307 888
+rect 337 960 399 973
+rect 337 926 351 960
+rect 385 926 399 960
+rect 337 892 399 926
+rect 337 858 351 892
+rect 385 858 399 892
+rect 337 845 399 858
+rect 429 922 485 973
+rect 429 888 443 922
+rect 477 888 485 922
+rect 429 845 485 888
+rect 803 922 859 973
+rect 803 888 811 922
+rect 845 888 859 922
+rect 803 845 859 888
+rect 889 960 951 973
+rect 889 926 903 960
+rect 937 926 951 960
+rect 889 892 951 926
+rect 889 858 903 892
+rect 937 858 951 892
+rect 889 845 951 858
+rect 981 922 1037 973
+rect 981 888 995 922
+rect 1029 888 1037 922
+rect 981 845 1037 888
+rect 1171 940 1227 973
+rect 1171 906 1179 940
+rect 1213 906 1227 940
+rect 1171 872 1227 906
+rect 1171 838 1179 872
+rect 1213 838 1227 872
+rect 1171 805 1227 838
+rect 1257 936 1313 973
+rect 1257 902 1271 936
+rect 1305 902 1313 936
+rect 1257 868 1313 902
+rect 1257 834 1271 868
+rect 1305 834 1313 868
+rect 1447 922 1503 973
+rect 1447 888 1455 922
+rect 1489 888 1503 922
+rect 1447 845 1503 888
+rect 1533 845 1595 973
+rect 1625 960 1687 973
+rect 1625 926 1639 960
+rect 1673 926 1687 960
+rect 1625 892 1687 926
+rect 1625 858 1639 892
+rect 1673 858 1687 892
+rect 1625 845 1687 858
+rect 1717 922 1773 973
+rect 1717 888 1731 922
+rect 1765 888 1773 922
+rect 1717 845 1773 888
+rect 1907 958 1963 973
+rect 1907 924 1915 958
+rect 1949 924 1963 958
+rect 1907 890 1963 924
+rect 1907 856 1915 890
+rect 1949 856 1963 890
+rect 1257 805 1313 834
+rect 1907 822 1963 856
+rect 1907 788 1915 822
+rect 1949 788 1963 822
+rect 1907 773 1963 788
+rect 1993 920 2049 973
+rect 1993 886 2007 920
+rect 2041 886 2049 920
+rect 1993 852 2049 886
+rect 1993 818 2007 852
+rect 2041 818 2049 852
+rect 1993 773 2049 818
 << ndiffc >>
-rect 75 76 109 110
-rect 167 72 201 106
-rect 259 76 293 110
-rect 535 76 569 110
-rect 627 76 661 110
-rect 719 72 753 106
-rect 811 76 845 110
-rect 903 76 937 110
-rect 995 72 1029 106
-rect 1087 76 1121 110
-rect 1271 72 1305 106
-rect 1363 76 1397 110
-rect 1455 76 1489 110
-rect 1547 72 1581 106
-rect 1639 76 1673 110
-rect 1823 76 1857 110
-rect 1915 72 1949 106
-rect 2007 76 2041 110
-rect 2099 76 2133 110
-rect 2283 76 2317 110
-rect 2375 72 2409 106
-rect 2559 76 2593 110
-rect 2743 129 2777 163
-rect 2743 61 2777 95
-rect 2835 99 2869 133
+rect 75 252 109 286
+rect 75 184 109 218
+rect 259 252 293 286
+rect 259 184 293 218
+rect 351 252 385 286
+rect 351 184 385 218
+rect 443 252 477 286
+rect 443 184 477 218
+rect 627 252 661 286
+rect 627 184 661 218
+rect 811 252 845 286
+rect 811 184 845 218
+rect 903 252 937 286
+rect 903 184 937 218
+rect 995 252 1029 286
+rect 995 184 1029 218
+rect 1179 252 1213 286
+rect 1179 184 1213 218
+rect 1271 252 1305 286
+rect 1271 184 1305 218
+rect 1455 271 1489 305
+rect 1455 203 1489 237
+rect 1639 271 1673 305
+rect 1639 203 1673 237
+rect 1731 271 1765 305
+rect 1731 203 1765 237
+rect 1915 271 1949 305
+rect 1915 203 1949 237
+rect 2007 271 2041 305
+rect 2007 203 2041 237
 << pdiffc >>
-rect 75 910 109 944
-rect 167 914 201 948
-rect 259 910 293 944
-rect 535 910 569 944
-rect 627 910 661 944
-rect 719 914 753 948
-rect 811 910 845 944
-rect 903 910 937 944
-rect 995 914 1029 948
-rect 1087 910 1121 944
-rect 1271 914 1305 948
-rect 1363 910 1397 944
-rect 1455 910 1489 944
-rect 1547 914 1581 948
-rect 1639 910 1673 944
-rect 1823 910 1857 944
-rect 1915 914 1949 948
-rect 2007 910 2041 944
-rect 2099 910 2133 944
-rect 2283 910 2317 944
-rect 2375 914 2409 948
-rect 2559 910 2593 944
-rect 2743 924 2777 958
-rect 2743 856 2777 890
-rect 2743 788 2777 822
-rect 2835 886 2869 920
-rect 2835 818 2869 852
+rect 259 888 293 922
+rect 351 926 385 960
+rect 351 858 385 892
+rect 443 888 477 922
+rect 811 888 845 922
+rect 903 926 937 960
+rect 903 858 937 892
+rect 995 888 1029 922
+rect 1179 906 1213 940
+rect 1179 838 1213 872
+rect 1271 902 1305 936
+rect 1271 834 1305 868
+rect 1455 888 1489 922
+rect 1639 926 1673 960
+rect 1639 858 1673 892
+rect 1731 888 1765 922
+rect 1915 924 1949 958
+rect 1915 856 1949 890
+rect 1915 788 1949 822
+rect 2007 886 2041 920
+rect 2007 818 2041 852
 << poly >>
-rect 123 973 153 999
-rect 215 973 245 999
-rect 583 973 613 999
-rect 675 973 705 999
-rect 767 973 797 999
+rect 307 973 337 999
+rect 399 973 429 999
 rect 859 973 889 999
 rect 951 973 981 999
-rect 1043 973 1073 999
-rect 1319 973 1349 999
-rect 1411 973 1441 999
+rect 1227 973 1257 999
 rect 1503 973 1533 999
 rect 1595 973 1625 999
-rect 1871 973 1901 999
+rect 1687 973 1717 999
 rect 1963 973 1993 999
-rect 2055 973 2085 999
-rect 2331 973 2361 999
-rect 2423 973 2453 999
-rect 2515 973 2545 999
-rect 2791 973 2821 999
-rect 123 611 153 889
+rect 307 747 337 845
+rect 295 731 349 747
+rect 295 697 305 731
+rect 339 697 349 731
+rect 295 681 349 697
 rect 111 595 165 611
 rect 111 561 121 595
 rect 155 561 165 595
 rect 111 545 165 561
-rect 123 131 153 545
-rect 215 475 245 889
-rect 583 747 613 889
-rect 571 731 625 747
-rect 571 697 581 731
-rect 615 697 625 731
-rect 571 681 625 697
-rect 675 611 705 889
-rect 663 595 717 611
-rect 663 561 673 595
-rect 707 561 717 595
-rect 663 545 717 561
+rect 123 319 153 545
 rect 203 459 257 475
 rect 203 425 213 459
 rect 247 425 257 459
 rect 203 409 257 425
-rect 215 131 245 409
-rect 571 323 625 339
-rect 571 289 581 323
-rect 615 289 625 323
-rect 571 273 625 289
-rect 583 131 613 273
-rect 675 131 705 545
-rect 767 475 797 889
-rect 859 679 889 889
-rect 951 815 981 889
-rect 1043 815 1073 889
-rect 951 799 1085 815
-rect 951 765 1041 799
-rect 1075 765 1085 799
-rect 951 749 1085 765
-rect 847 663 901 679
-rect 847 629 857 663
-rect 891 629 901 663
-rect 847 613 901 629
-rect 755 459 809 475
-rect 755 425 765 459
-rect 799 425 809 459
-rect 755 409 809 425
-rect 767 131 797 409
-rect 847 323 901 339
-rect 847 289 857 323
-rect 891 289 901 323
-rect 847 273 901 289
-rect 859 131 889 273
-rect 951 131 981 749
-rect 1043 131 1073 749
-rect 1319 611 1349 889
-rect 1411 815 1441 889
-rect 1399 799 1453 815
-rect 1399 765 1409 799
-rect 1443 765 1453 799
-rect 1399 749 1453 765
-rect 1307 595 1361 611
-rect 1307 561 1317 595
-rect 1351 561 1361 595
-rect 1307 545 1361 561
-rect 1319 131 1349 545
-rect 1503 475 1533 889
+rect 215 319 245 409
+rect 307 319 337 681
+rect 399 475 429 845
+rect 571 799 625 815
+rect 571 765 581 799
+rect 615 765 625 799
+rect 571 749 625 765
+rect 479 663 533 679
+rect 479 629 489 663
+rect 523 629 533 663
+rect 479 613 533 629
+rect 387 459 441 475
+rect 387 425 397 459
+rect 431 425 441 459
+rect 387 409 441 425
+rect 399 319 429 409
+rect 491 319 521 613
+rect 583 319 613 749
+rect 755 663 809 679
+rect 755 629 765 663
+rect 799 629 809 663
+rect 755 613 809 629
+rect 663 391 717 407
+rect 663 357 673 391
+rect 707 357 717 391
+rect 663 341 717 357
+rect 675 319 705 341
+rect 767 319 797 613
+rect 859 543 889 845
+rect 847 527 901 543
+rect 847 493 857 527
+rect 891 493 901 527
+rect 847 477 901 493
+rect 859 319 889 477
+rect 951 407 981 845
+rect 1031 663 1085 679
+rect 1031 629 1041 663
+rect 1075 629 1085 663
+rect 1031 613 1085 629
+rect 939 391 993 407
+rect 939 357 949 391
+rect 983 357 993 391
+rect 939 341 993 357
+rect 951 319 981 341
+rect 1043 319 1073 613
+rect 1227 543 1257 805
+rect 1123 527 1257 543
+rect 1123 493 1133 527
+rect 1167 493 1257 527
+rect 1123 477 1257 493
+rect 1135 319 1165 477
+rect 1227 319 1257 477
+rect 1503 475 1533 845
+rect 1595 747 1625 845
+rect 1583 731 1637 747
+rect 1583 697 1593 731
+rect 1627 697 1637 731
+rect 1583 681 1637 697
 rect 1491 459 1545 475
 rect 1491 425 1501 459
 rect 1535 425 1545 459
 rect 1491 409 1545 425
-rect 1399 323 1453 339
-rect 1399 289 1409 323
-rect 1443 289 1453 323
-rect 1399 273 1453 289
-rect 1411 131 1441 273
-rect 1503 131 1533 409
-rect 1595 339 1625 889
-rect 1871 339 1901 889
-rect 1963 475 1993 889
-rect 2055 611 2085 889
-rect 2043 595 2097 611
-rect 2043 561 2053 595
-rect 2087 561 2097 595
-rect 2043 545 2097 561
-rect 1951 459 2005 475
-rect 1951 425 1961 459
-rect 1995 425 2005 459
-rect 1951 409 2005 425
-rect 1583 323 1637 339
-rect 1583 289 1593 323
-rect 1627 289 1637 323
-rect 1583 273 1637 289
-rect 1859 323 1913 339
-rect 1859 289 1869 323
-rect 1903 289 1913 323
-rect 1859 273 1913 289
-rect 1595 131 1625 273
-rect 1871 131 1901 273
-rect 1963 131 1993 409
-rect 2331 339 2361 889
-rect 2423 475 2453 889
-rect 2515 611 2545 889
-rect 2791 679 2821 773
-rect 2779 663 2833 679
-rect 2779 629 2789 663
-rect 2823 629 2833 663
-rect 2779 613 2833 629
-rect 2503 595 2557 611
-rect 2503 561 2513 595
-rect 2547 561 2557 595
-rect 2503 545 2557 561
-rect 2411 459 2465 475
-rect 2411 425 2421 459
-rect 2455 425 2465 459
-rect 2411 409 2465 425
-rect 2043 323 2097 339
-rect 2043 289 2053 323
-rect 2087 289 2097 323
-rect 2043 273 2097 289
-rect 2319 323 2373 339
-rect 2319 289 2329 323
-rect 2363 289 2373 323
-rect 2319 273 2373 289
-rect 2055 131 2085 273
-rect 2331 131 2361 273
-rect 2423 131 2453 409
-rect 2515 131 2545 545
-rect 2791 177 2821 613
-rect 123 21 153 47
-rect 215 21 245 47
-rect 583 21 613 47
-rect 675 21 705 47
-rect 767 21 797 47
-rect 859 21 889 47
-rect 951 21 981 47
-rect 1043 21 1073 47
-rect 1319 21 1349 47
-rect 1411 21 1441 47
-rect 1503 21 1533 47
-rect 1595 21 1625 47
-rect 1871 21 1901 47
-rect 1963 21 1993 47
-rect 2055 21 2085 47
-rect 2331 21 2361 47
-rect 2423 21 2453 47
-rect 2515 21 2545 47
-rect 2791 21 2821 47
+rect 1503 319 1533 409
+rect 1595 319 1625 681
+rect 1687 475 1717 845
+rect 1963 679 1993 773
+rect 1951 663 2005 679
+rect 1951 629 1961 663
+rect 1995 629 2005 663
+rect 1951 613 2005 629
+rect 1675 459 1729 475
+rect 1675 425 1685 459
+rect 1719 425 1729 459
+rect 1675 409 1729 425
+rect 1687 319 1717 409
+rect 1963 319 1993 613
+rect 1503 163 1533 189
+rect 1595 163 1625 189
+rect 1687 163 1717 189
+rect 1963 163 1993 189
+rect 123 125 153 151
+rect 215 125 245 151
+rect 307 125 337 151
+rect 399 125 429 151
+rect 491 125 521 151
+rect 583 125 613 151
+rect 675 125 705 151
+rect 767 125 797 151
+rect 859 125 889 151
+rect 951 125 981 151
+rect 1043 125 1073 151
+rect 1135 125 1165 151
+rect 1227 125 1257 151
 << polycont >>
+rect 305 697 339 731
 rect 121 561 155 595
-rect 581 697 615 731
-rect 673 561 707 595
 rect 213 425 247 459
-rect 581 289 615 323
-rect 1041 765 1075 799
-rect 857 629 891 663
-rect 765 425 799 459
-rect 857 289 891 323
-rect 1409 765 1443 799
-rect 1317 561 1351 595
+rect 581 765 615 799
+rect 489 629 523 663
+rect 397 425 431 459
+rect 765 629 799 663
+rect 673 357 707 391
+rect 857 493 891 527
+rect 1041 629 1075 663
+rect 949 357 983 391
+rect 1133 493 1167 527
+rect 1593 697 1627 731
 rect 1501 425 1535 459
-rect 1409 289 1443 323
-rect 2053 561 2087 595
-rect 1961 425 1995 459
-rect 1593 289 1627 323
-rect 1869 289 1903 323
-rect 2789 629 2823 663
-rect 2513 561 2547 595
-rect 2421 425 2455 459
-rect 2053 289 2087 323
-rect 2329 289 2363 323
+rect 1961 629 1995 663
+rect 1685 425 1719 459
 << locali >>
 rect 0 1003 29 1037
 rect 63 1003 121 1037
@@ -522,228 +436,154 @@ rect 1719 1003 1777 1037
 rect 1811 1003 1869 1037
 rect 1903 1003 1961 1037
 rect 1995 1003 2053 1037
-rect 2087 1003 2145 1037
-rect 2179 1003 2237 1037
-rect 2271 1003 2329 1037
-rect 2363 1003 2421 1037
-rect 2455 1003 2513 1037
-rect 2547 1003 2605 1037
-rect 2639 1003 2697 1037
-rect 2731 1003 2789 1037
-rect 2823 1003 2881 1037
-rect 2915 1003 2944 1037
-rect 75 944 109 960
-rect 75 799 109 910
-rect 167 948 201 1003
-rect 167 898 201 914
-rect 259 944 293 960
-rect 535 944 569 960
-rect 29 765 109 799
-rect 259 799 293 910
-rect 259 765 305 799
-rect 29 731 63 765
-rect 29 255 63 697
+rect 2087 1003 2116 1037
+rect 351 960 385 1003
+rect 259 922 293 938
+rect 259 799 293 888
+rect 903 960 937 1003
+rect 351 892 385 926
+rect 351 833 385 858
+rect 443 922 477 938
+rect 811 935 845 938
+rect 443 867 477 888
+rect 247 765 293 799
+rect 443 731 477 833
+rect 565 765 581 799
+rect 615 765 631 799
+rect 289 697 305 731
+rect 339 697 355 731
+rect 431 697 477 731
+rect 581 731 615 765
+rect 473 629 489 663
+rect 523 629 539 663
 rect 105 561 121 595
 rect 155 561 171 595
-rect 121 323 155 561
-rect 213 459 247 527
+rect 121 391 155 561
+rect 213 459 247 629
+rect 673 595 707 901
+rect 811 833 845 888
+rect 1179 940 1213 1003
+rect 1639 960 1673 1003
+rect 903 892 937 926
+rect 903 833 937 858
+rect 995 922 1029 938
+rect 995 799 1029 888
+rect 1179 872 1213 906
+rect 1179 822 1213 838
+rect 1271 936 1305 952
+rect 1271 868 1305 902
+rect 1455 922 1489 938
+rect 749 629 765 663
+rect 799 629 815 663
+rect 857 595 891 765
+rect 765 561 891 595
+rect 949 765 995 799
+rect 397 459 431 561
+rect 765 459 799 561
+rect 949 527 983 765
+rect 1025 629 1041 663
+rect 1075 629 1091 663
+rect 1133 595 1167 697
+rect 1133 527 1167 561
+rect 841 493 857 527
+rect 891 493 1075 527
+rect 1117 493 1133 527
+rect 1167 493 1183 527
+rect 1041 459 1075 493
 rect 197 425 213 459
 rect 247 425 263 459
-rect 305 391 339 765
+rect 305 425 397 459
+rect 431 425 447 459
+rect 765 425 845 459
+rect 1041 425 1121 459
+rect 305 391 339 425
+rect 811 391 845 425
 rect 259 357 339 391
-rect 397 391 431 901
-rect 535 867 569 910
-rect 627 944 661 960
-rect 627 799 661 910
-rect 719 948 753 1003
-rect 719 898 753 914
-rect 811 944 845 960
-rect 811 799 845 910
-rect 627 765 707 799
-rect 565 697 581 731
-rect 615 697 631 731
-rect 673 663 707 765
-rect 765 765 845 799
-rect 903 944 937 960
-rect 903 799 937 910
-rect 995 948 1029 1003
-rect 995 898 1029 914
-rect 1087 944 1121 960
-rect 1271 948 1305 1003
-rect 1121 910 1213 935
-rect 1087 901 1213 910
-rect 1087 833 1121 901
-rect 903 765 983 799
-rect 1025 765 1041 799
-rect 1075 765 1091 799
-rect 765 595 799 765
-rect 857 663 891 697
-rect 841 629 857 663
-rect 891 629 907 663
-rect 657 561 673 595
-rect 707 561 765 595
-rect 29 221 109 255
-rect 75 110 109 221
-rect 75 60 109 76
-rect 167 106 201 122
-rect 167 17 201 72
-rect 259 110 293 357
-rect 489 255 523 561
-rect 673 425 765 459
-rect 799 425 815 459
-rect 673 391 707 425
-rect 565 289 581 323
-rect 615 289 631 323
-rect 673 255 707 357
-rect 627 221 707 255
-rect 765 255 799 357
-rect 841 289 857 323
-rect 891 289 907 323
-rect 949 255 983 765
-rect 1179 595 1213 901
-rect 1271 898 1305 914
-rect 1363 944 1397 960
-rect 1363 867 1397 910
-rect 1455 944 1489 960
-rect 1455 833 1489 901
-rect 1547 948 1581 1003
-rect 1547 898 1581 914
-rect 1639 944 1673 960
-rect 1639 799 1673 910
-rect 1823 944 1857 960
-rect 1823 799 1857 910
-rect 1915 948 1949 1003
-rect 1915 898 1949 914
-rect 2007 944 2041 960
-rect 2007 799 2041 910
-rect 1393 765 1409 799
-rect 1443 765 1455 799
-rect 1673 765 1719 799
-rect 765 221 845 255
-rect 259 60 293 76
-rect 535 119 569 126
-rect 535 60 569 76
-rect 627 110 661 221
-rect 627 60 661 76
-rect 719 106 753 122
-rect 719 17 753 72
-rect 811 110 845 221
-rect 811 60 845 76
-rect 903 221 983 255
-rect 1301 561 1317 595
-rect 1351 561 1367 595
-rect 903 187 937 221
-rect 903 110 937 153
-rect 903 60 937 76
-rect 995 106 1029 122
-rect 995 17 1029 72
-rect 1087 110 1121 561
-rect 1501 459 1535 561
-rect 1317 425 1501 459
-rect 1535 425 1551 459
-rect 1317 391 1351 425
-rect 1593 391 1627 629
-rect 1535 357 1627 391
-rect 1393 289 1409 323
-rect 1443 289 1459 323
-rect 1501 255 1535 357
-rect 1577 289 1593 323
-rect 1627 289 1643 323
-rect 1685 255 1719 765
-rect 1455 221 1535 255
-rect 1639 221 1719 255
-rect 1777 765 1857 799
-rect 1961 765 2041 799
-rect 2099 944 2133 960
-rect 2099 799 2133 910
-rect 2283 944 2317 960
-rect 2283 799 2317 910
-rect 2375 948 2409 1003
-rect 2375 898 2409 914
-rect 2559 944 2593 960
-rect 2099 765 2179 799
-rect 1777 663 1811 765
-rect 1777 255 1811 629
-rect 1961 595 1995 765
-rect 2053 595 2087 629
-rect 2037 561 2053 595
-rect 2087 561 2103 595
-rect 1945 425 1961 459
-rect 1995 425 2011 459
-rect 1961 391 1995 425
-rect 1853 289 1869 323
-rect 1903 289 1919 323
-rect 2037 289 2053 323
-rect 2087 289 2103 323
-rect 2145 255 2179 765
-rect 1777 221 1857 255
-rect 1995 221 2041 255
-rect 1087 60 1121 76
-rect 1271 106 1305 122
-rect 1271 17 1305 72
-rect 1363 119 1397 187
-rect 1363 60 1397 76
-rect 1455 110 1489 221
-rect 1455 60 1489 76
-rect 1547 106 1581 122
-rect 1547 17 1581 72
-rect 1639 110 1673 221
-rect 1639 60 1673 76
-rect 1823 110 1857 221
-rect 1823 60 1857 76
-rect 1915 106 1949 122
-rect 1915 17 1949 72
-rect 2007 110 2041 221
-rect 2007 60 2041 76
-rect 2099 221 2179 255
-rect 2237 765 2317 799
-rect 2237 731 2271 765
-rect 2467 731 2501 833
-rect 2559 799 2593 910
-rect 2743 958 2777 1003
-rect 2743 890 2777 924
-rect 2743 822 2777 856
-rect 2559 765 2639 799
-rect 2743 765 2777 788
-rect 2835 920 2869 936
-rect 2835 852 2869 886
-rect 2237 255 2271 697
-rect 2605 663 2639 765
-rect 2835 731 2869 818
-rect 2497 561 2513 595
-rect 2547 561 2563 595
-rect 2605 527 2639 629
-rect 2559 493 2639 527
-rect 2835 697 2915 731
-rect 2405 425 2421 459
-rect 2455 425 2471 459
-rect 2313 289 2329 323
-rect 2363 289 2379 323
-rect 2421 255 2455 425
-rect 2237 221 2317 255
-rect 2099 187 2133 221
-rect 2099 110 2133 153
-rect 2099 60 2133 76
-rect 2283 110 2317 221
-rect 2283 60 2317 76
-rect 2375 106 2409 122
-rect 2375 17 2409 72
-rect 2559 110 2593 493
-rect 2697 459 2731 697
-rect 2773 629 2789 663
-rect 2823 629 2839 663
-rect 2881 595 2915 697
-rect 2835 561 2915 595
-rect 2835 527 2869 561
-rect 2651 425 2731 459
-rect 2789 425 2869 527
-rect 2651 119 2685 425
-rect 2743 163 2777 187
-rect 2743 95 2777 129
-rect 2559 60 2593 76
-rect 2835 133 2869 425
-rect 2835 83 2869 99
-rect 2743 17 2777 61
+rect 657 357 673 391
+rect 707 357 723 391
+rect 811 357 949 391
+rect 983 357 999 391
+rect 75 286 109 323
+rect 75 218 109 252
+rect 75 17 109 184
+rect 259 286 293 357
+rect 259 218 293 252
+rect 259 153 293 184
+rect 351 286 385 323
+rect 351 218 385 252
+rect 351 17 385 184
+rect 443 286 477 323
+rect 443 218 477 221
+rect 443 153 477 184
+rect 627 286 661 323
+rect 627 218 661 252
+rect 627 17 661 184
+rect 811 286 845 357
+rect 811 218 845 252
+rect 811 153 845 184
+rect 903 286 937 323
+rect 903 218 937 252
+rect 903 17 937 184
+rect 995 286 1029 289
+rect 995 218 1029 252
+rect 1087 255 1121 425
+rect 1271 391 1305 834
+rect 1179 286 1213 323
+rect 995 153 1029 184
+rect 1179 218 1213 252
+rect 1179 17 1213 184
+rect 1271 286 1305 357
+rect 1363 323 1397 833
+rect 1455 663 1489 888
+rect 1915 958 1949 1003
+rect 1639 892 1673 926
+rect 1639 833 1673 858
+rect 1731 922 1765 938
+rect 1731 799 1765 888
+rect 1915 890 1949 924
+rect 1915 822 1949 856
+rect 1731 765 1811 799
+rect 1915 765 1949 788
+rect 2007 920 2041 936
+rect 2007 852 2041 886
+rect 1593 731 1627 765
+rect 1577 697 1593 731
+rect 1627 697 1643 731
+rect 1777 595 1811 765
+rect 2007 731 2041 818
+rect 2007 697 2087 731
+rect 1685 459 1719 527
+rect 1485 425 1501 459
+rect 1535 425 1581 459
+rect 1669 425 1685 459
+rect 1719 425 1735 459
+rect 1455 305 1489 357
+rect 1271 218 1305 252
+rect 1547 323 1581 425
+rect 1777 391 1811 561
+rect 1731 357 1811 391
+rect 1945 629 1961 663
+rect 1995 629 2011 663
+rect 1869 391 1903 629
+rect 2053 595 2087 697
+rect 2007 561 2087 595
+rect 2007 527 2041 561
+rect 1961 425 2041 527
+rect 1639 305 1673 323
+rect 1455 237 1489 271
+rect 1455 187 1489 203
+rect 1639 237 1673 271
+rect 1271 153 1305 184
+rect 1639 17 1673 203
+rect 1731 305 1765 357
+rect 1731 237 1765 271
+rect 1731 187 1765 203
+rect 1915 305 1949 323
+rect 1915 237 1949 271
+rect 1915 17 1949 203
+rect 2007 305 2041 425
+rect 2007 237 2041 271
+rect 2007 187 2041 203
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -767,16 +607,7 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2237 17
-rect 2271 -17 2329 17
-rect 2363 -17 2421 17
-rect 2455 -17 2513 17
-rect 2547 -17 2605 17
-rect 2639 -17 2697 17
-rect 2731 -17 2789 17
-rect 2823 -17 2881 17
-rect 2915 -17 2944 17
+rect 2087 -17 2116 17
 << viali >>
 rect 29 1003 63 1037
 rect 121 1003 155 1037
@@ -801,69 +632,41 @@ rect 1777 1003 1811 1037
 rect 1869 1003 1903 1037
 rect 1961 1003 1995 1037
 rect 2053 1003 2087 1037
-rect 2145 1003 2179 1037
-rect 2237 1003 2271 1037
-rect 2329 1003 2363 1037
-rect 2421 1003 2455 1037
-rect 2513 1003 2547 1037
-rect 2605 1003 2639 1037
-rect 2697 1003 2731 1037
-rect 2789 1003 2823 1037
-rect 2881 1003 2915 1037
-rect 397 901 431 935
-rect 305 765 339 799
-rect 29 697 63 731
-rect 121 289 155 323
-rect 535 833 569 867
+rect 443 833 477 867
+rect 213 765 247 799
+rect 673 901 707 935
+rect 305 697 339 731
+rect 397 697 431 731
 rect 581 697 615 731
-rect 673 629 707 663
-rect 1041 765 1075 799
-rect 857 697 891 731
-rect 397 357 431 391
-rect 489 561 523 595
-rect 765 561 799 595
+rect 213 629 247 663
+rect 489 629 523 663
+rect 811 922 845 935
+rect 811 901 845 922
+rect 857 765 891 799
+rect 765 629 799 663
+rect 397 561 431 595
+rect 673 561 707 595
+rect 995 765 1029 799
+rect 1133 697 1167 731
+rect 1041 629 1075 663
+rect 1133 561 1167 595
+rect 121 357 155 391
 rect 673 357 707 391
-rect 581 289 615 323
-rect 489 221 523 255
-rect 765 357 799 391
-rect 857 289 891 323
+rect 443 252 477 255
+rect 443 221 477 252
+rect 995 289 1029 323
+rect 1271 357 1305 391
+rect 1087 221 1121 255
 rect 1363 833 1397 867
-rect 1455 910 1489 935
-rect 1455 901 1489 910
-rect 1455 765 1489 799
-rect 1639 765 1673 799
-rect 1593 629 1627 663
-rect 535 110 569 119
-rect 535 85 569 110
-rect 1087 561 1121 595
-rect 1179 561 1213 595
-rect 1317 561 1351 595
-rect 1501 561 1535 595
-rect 903 153 937 187
-rect 1317 357 1351 391
-rect 1501 357 1535 391
-rect 1409 289 1443 323
-rect 1593 289 1627 323
-rect 1777 629 1811 663
-rect 2053 629 2087 663
-rect 1961 561 1995 595
-rect 1961 357 1995 391
-rect 1869 289 1903 323
-rect 2053 289 2087 323
-rect 1961 221 1995 255
-rect 1363 110 1397 119
-rect 1363 85 1397 110
-rect 2467 833 2501 867
-rect 2237 697 2271 731
-rect 2467 697 2501 731
-rect 2605 629 2639 663
-rect 2513 561 2547 595
-rect 2697 697 2731 731
-rect 2329 289 2363 323
-rect 2421 221 2455 255
-rect 2099 153 2133 187
-rect 2789 629 2823 663
-rect 2651 85 2685 119
+rect 1593 765 1627 799
+rect 1455 629 1489 663
+rect 1777 561 1811 595
+rect 1363 289 1397 323
+rect 1455 357 1489 391
+rect 1869 629 1903 663
+rect 1961 629 1995 663
+rect 1869 357 1903 391
+rect 1547 289 1581 323
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -887,17 +690,8 @@ rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
-rect 2145 -17 2179 17
-rect 2237 -17 2271 17
-rect 2329 -17 2363 17
-rect 2421 -17 2455 17
-rect 2513 -17 2547 17
-rect 2605 -17 2639 17
-rect 2697 -17 2731 17
-rect 2789 -17 2823 17
-rect 2881 -17 2915 17
 << metal1 >>
-rect 0 1037 2944 1068
+rect 0 1037 2116 1068
 rect 0 1003 29 1037
 rect 63 1003 121 1037
 rect 155 1003 213 1037
@@ -921,315 +715,198 @@ rect 1719 1003 1777 1037
 rect 1811 1003 1869 1037
 rect 1903 1003 1961 1037
 rect 1995 1003 2053 1037
-rect 2087 1003 2145 1037
-rect 2179 1003 2237 1037
-rect 2271 1003 2329 1037
-rect 2363 1003 2421 1037
-rect 2455 1003 2513 1037
-rect 2547 1003 2605 1037
-rect 2639 1003 2697 1037
-rect 2731 1003 2789 1037
-rect 2823 1003 2881 1037
-rect 2915 1003 2944 1037
-rect 0 972 2944 1003
-rect 385 935 443 941
-rect 385 901 397 935
-rect 431 932 443 935
-rect 1443 935 1501 941
-rect 1443 932 1455 935
-rect 431 904 1455 932
-rect 431 901 443 904
-rect 385 895 443 901
-rect 1443 901 1455 904
-rect 1489 901 1501 935
-rect 1443 895 1501 901
-rect 523 867 581 873
-rect 523 833 535 867
-rect 569 864 581 867
+rect 2087 1003 2116 1037
+rect 0 972 2116 1003
+rect 661 935 719 941
+rect 661 901 673 935
+rect 707 932 719 935
+rect 799 935 857 941
+rect 799 932 811 935
+rect 707 904 811 932
+rect 707 901 719 904
+rect 661 895 719 901
+rect 799 901 811 904
+rect 845 901 857 935
+rect 799 895 857 901
+rect 431 867 489 873
+rect 431 833 443 867
+rect 477 864 489 867
 rect 1351 867 1409 873
 rect 1351 864 1363 867
-rect 569 836 1363 864
-rect 569 833 581 836
-rect 523 827 581 833
+rect 477 836 1363 864
+rect 477 833 489 836
+rect 431 827 489 833
 rect 1351 833 1363 836
-rect 1397 864 1409 867
-rect 2455 867 2513 873
-rect 2455 864 2467 867
-rect 1397 836 2467 864
-rect 1397 833 1409 836
+rect 1397 833 1409 867
 rect 1351 827 1409 833
-rect 2455 833 2467 836
-rect 2501 833 2513 867
-rect 2455 827 2513 833
-rect 293 799 351 805
-rect 293 765 305 799
-rect 339 796 351 799
-rect 1029 799 1087 805
+rect 201 799 259 805
+rect 201 765 213 799
+rect 247 796 259 799
+rect 845 799 903 805
+rect 845 796 857 799
+rect 247 768 857 796
+rect 247 765 259 768
+rect 201 759 259 765
+rect 845 765 857 768
+rect 891 765 903 799
+rect 845 759 903 765
+rect 983 799 1041 805
+rect 983 765 995 799
 rect 1029 796 1041 799
-rect 339 768 1041 796
-rect 339 765 351 768
-rect 293 759 351 765
+rect 1581 799 1639 805
+rect 1581 796 1593 799
+rect 1029 768 1593 796
 rect 1029 765 1041 768
-rect 1075 765 1087 799
-rect 1029 759 1087 765
-rect 1443 799 1501 805
-rect 1443 765 1455 799
-rect 1489 796 1501 799
-rect 1627 799 1685 805
-rect 1627 796 1639 799
-rect 1489 768 1639 796
-rect 1489 765 1501 768
-rect 1443 759 1501 765
-rect 1627 765 1639 768
-rect 1673 765 1685 799
-rect 1627 759 1685 765
-rect 17 731 75 737
-rect 17 697 29 731
-rect 63 728 75 731
+rect 983 759 1041 765
+rect 1581 765 1593 768
+rect 1627 765 1639 799
+rect 1581 759 1639 765
+rect 293 731 351 737
+rect 293 697 305 731
+rect 339 728 351 731
+rect 385 731 443 737
+rect 385 728 397 731
+rect 339 700 397 728
+rect 339 697 351 700
+rect 293 691 351 697
+rect 385 697 397 700
+rect 431 697 443 731
+rect 385 691 443 697
 rect 569 731 627 737
-rect 569 728 581 731
-rect 63 700 581 728
-rect 63 697 75 700
-rect 17 691 75 697
-rect 569 697 581 700
-rect 615 697 627 731
+rect 569 697 581 731
+rect 615 728 627 731
+rect 1121 731 1179 737
+rect 1121 728 1133 731
+rect 615 700 1133 728
+rect 615 697 627 700
 rect 569 691 627 697
-rect 845 731 903 737
-rect 845 697 857 731
-rect 891 728 903 731
-rect 2225 731 2283 737
-rect 2225 728 2237 731
-rect 891 700 2237 728
-rect 891 697 903 700
-rect 845 691 903 697
-rect 2225 697 2237 700
-rect 2271 697 2283 731
-rect 2225 691 2283 697
-rect 2455 731 2513 737
-rect 2455 697 2467 731
-rect 2501 728 2513 731
-rect 2685 731 2743 737
-rect 2685 728 2697 731
-rect 2501 700 2697 728
-rect 2501 697 2513 700
-rect 2455 691 2513 697
-rect 2685 697 2697 700
-rect 2731 697 2743 731
-rect 2685 691 2743 697
-rect 661 663 719 669
-rect 661 629 673 663
-rect 707 660 719 663
-rect 1581 663 1639 669
-rect 1581 660 1593 663
-rect 707 632 1593 660
-rect 707 629 719 632
-rect 661 623 719 629
-rect 1581 629 1593 632
-rect 1627 629 1639 663
-rect 1581 623 1639 629
-rect 1765 663 1823 669
-rect 1765 629 1777 663
-rect 1811 660 1823 663
-rect 2041 663 2099 669
-rect 2041 660 2053 663
-rect 1811 632 2053 660
-rect 1811 629 1823 632
-rect 1765 623 1823 629
-rect 2041 629 2053 632
-rect 2087 629 2099 663
-rect 2041 623 2099 629
-rect 2593 663 2651 669
-rect 2593 629 2605 663
-rect 2639 660 2651 663
-rect 2777 663 2835 669
-rect 2777 660 2789 663
-rect 2639 632 2789 660
-rect 2639 629 2651 632
-rect 2593 623 2651 629
-rect 2777 629 2789 632
-rect 2823 629 2835 663
-rect 2777 623 2835 629
-rect 477 595 535 601
-rect 477 561 489 595
-rect 523 592 535 595
-rect 753 595 811 601
-rect 753 592 765 595
-rect 523 564 765 592
-rect 523 561 535 564
-rect 477 555 535 561
-rect 753 561 765 564
-rect 799 561 811 595
-rect 753 555 811 561
-rect 1075 595 1133 601
-rect 1075 561 1087 595
-rect 1121 592 1133 595
-rect 1167 595 1225 601
+rect 1121 697 1133 700
+rect 1167 697 1179 731
+rect 1121 691 1179 697
+rect 201 663 259 669
+rect 201 629 213 663
+rect 247 660 259 663
+rect 477 663 535 669
+rect 477 660 489 663
+rect 247 632 489 660
+rect 247 629 259 632
+rect 201 623 259 629
+rect 477 629 489 632
+rect 523 660 535 663
+rect 753 663 811 669
+rect 753 660 765 663
+rect 523 632 765 660
+rect 523 629 535 632
+rect 477 623 535 629
+rect 753 629 765 632
+rect 799 660 811 663
+rect 1029 663 1087 669
+rect 1029 660 1041 663
+rect 799 632 1041 660
+rect 799 629 811 632
+rect 753 623 811 629
+rect 1029 629 1041 632
+rect 1075 629 1087 663
+rect 1029 623 1087 629
+rect 1443 663 1501 669
+rect 1443 629 1455 663
+rect 1489 660 1501 663
+rect 1857 663 1915 669
+rect 1857 660 1869 663
+rect 1489 632 1869 660
+rect 1489 629 1501 632
+rect 1443 623 1501 629
+rect 1857 629 1869 632
+rect 1903 660 1915 663
+rect 1949 663 2007 669
+rect 1949 660 1961 663
+rect 1903 632 1961 660
+rect 1903 629 1915 632
+rect 1857 623 1915 629
+rect 1949 629 1961 632
+rect 1995 629 2007 663
+rect 1949 623 2007 629
+rect 385 595 443 601
+rect 385 561 397 595
+rect 431 592 443 595
+rect 661 595 719 601
+rect 661 592 673 595
+rect 431 564 673 592
+rect 431 561 443 564
+rect 385 555 443 561
+rect 661 561 673 564
+rect 707 561 719 595
+rect 661 555 719 561
+rect 1121 595 1179 601
+rect 1121 561 1133 595
 rect 1167 592 1179 595
-rect 1121 564 1179 592
-rect 1121 561 1133 564
-rect 1075 555 1133 561
+rect 1765 595 1823 601
+rect 1765 592 1777 595
+rect 1167 564 1777 592
 rect 1167 561 1179 564
-rect 1213 592 1225 595
-rect 1305 595 1363 601
-rect 1305 592 1317 595
-rect 1213 564 1317 592
-rect 1213 561 1225 564
-rect 1167 555 1225 561
-rect 1305 561 1317 564
-rect 1351 561 1363 595
-rect 1305 555 1363 561
-rect 1489 595 1547 601
-rect 1489 561 1501 595
-rect 1535 592 1547 595
-rect 1949 595 2007 601
-rect 1949 592 1961 595
-rect 1535 564 1961 592
-rect 1535 561 1547 564
-rect 1489 555 1547 561
-rect 1949 561 1961 564
-rect 1995 592 2007 595
-rect 2501 595 2559 601
-rect 2501 592 2513 595
-rect 1995 564 2513 592
-rect 1995 561 2007 564
-rect 1949 555 2007 561
-rect 2501 561 2513 564
-rect 2547 561 2559 595
-rect 2501 555 2559 561
-rect 385 391 443 397
-rect 385 357 397 391
-rect 431 388 443 391
+rect 1121 555 1179 561
+rect 1765 561 1777 564
+rect 1811 561 1823 595
+rect 1765 555 1823 561
+rect 109 391 167 397
+rect 109 357 121 391
+rect 155 388 167 391
 rect 661 391 719 397
 rect 661 388 673 391
-rect 431 360 673 388
-rect 431 357 443 360
-rect 385 351 443 357
+rect 155 360 673 388
+rect 155 357 167 360
+rect 109 351 167 357
 rect 661 357 673 360
-rect 707 357 719 391
+rect 707 388 719 391
+rect 1259 391 1317 397
+rect 1259 388 1271 391
+rect 707 360 1271 388
+rect 707 357 719 360
 rect 661 351 719 357
-rect 753 391 811 397
-rect 753 357 765 391
-rect 799 388 811 391
-rect 1305 391 1363 397
-rect 1305 388 1317 391
-rect 799 360 1317 388
-rect 799 357 811 360
-rect 753 351 811 357
-rect 1305 357 1317 360
-rect 1351 357 1363 391
-rect 1305 351 1363 357
-rect 1489 391 1547 397
-rect 1489 357 1501 391
-rect 1535 388 1547 391
-rect 1949 391 2007 397
-rect 1949 388 1961 391
-rect 1535 360 1961 388
-rect 1535 357 1547 360
-rect 1489 351 1547 357
-rect 1949 357 1961 360
-rect 1995 357 2007 391
-rect 1949 351 2007 357
-rect 109 323 167 329
-rect 109 289 121 323
-rect 155 320 167 323
-rect 569 323 627 329
-rect 569 320 581 323
-rect 155 292 581 320
-rect 155 289 167 292
-rect 109 283 167 289
-rect 569 289 581 292
-rect 615 320 627 323
-rect 845 323 903 329
-rect 845 320 857 323
-rect 615 292 857 320
-rect 615 289 627 292
-rect 569 283 627 289
-rect 845 289 857 292
-rect 891 320 903 323
-rect 1397 323 1455 329
+rect 1259 357 1271 360
+rect 1305 357 1317 391
+rect 1259 351 1317 357
+rect 1443 391 1501 397
+rect 1443 357 1455 391
+rect 1489 388 1501 391
+rect 1857 391 1915 397
+rect 1857 388 1869 391
+rect 1489 360 1869 388
+rect 1489 357 1501 360
+rect 1443 351 1501 357
+rect 1857 357 1869 360
+rect 1903 357 1915 391
+rect 1857 351 1915 357
+rect 983 323 1041 329
+rect 983 289 995 323
+rect 1029 320 1041 323
+rect 1351 323 1409 329
+rect 1351 320 1363 323
+rect 1029 292 1363 320
+rect 1029 289 1041 292
+rect 983 283 1041 289
+rect 1351 289 1363 292
 rect 1397 320 1409 323
-rect 891 292 1409 320
-rect 891 289 903 292
-rect 845 283 903 289
+rect 1535 323 1593 329
+rect 1535 320 1547 323
+rect 1397 292 1547 320
 rect 1397 289 1409 292
-rect 1443 320 1455 323
-rect 1581 323 1639 329
-rect 1581 320 1593 323
-rect 1443 292 1593 320
-rect 1443 289 1455 292
-rect 1397 283 1455 289
-rect 1581 289 1593 292
-rect 1627 320 1639 323
-rect 1857 323 1915 329
-rect 1857 320 1869 323
-rect 1627 292 1869 320
-rect 1627 289 1639 292
-rect 1581 283 1639 289
-rect 1857 289 1869 292
-rect 1903 320 1915 323
-rect 2041 323 2099 329
-rect 2041 320 2053 323
-rect 1903 292 2053 320
-rect 1903 289 1915 292
-rect 1857 283 1915 289
-rect 2041 289 2053 292
-rect 2087 320 2099 323
-rect 2317 323 2375 329
-rect 2317 320 2329 323
-rect 2087 292 2329 320
-rect 2087 289 2099 292
-rect 2041 283 2099 289
-rect 2317 289 2329 292
-rect 2363 289 2375 323
-rect 2317 283 2375 289
-rect 477 255 535 261
-rect 477 221 489 255
-rect 523 252 535 255
-rect 1949 255 2007 261
-rect 1949 252 1961 255
-rect 523 224 1961 252
-rect 523 221 535 224
-rect 477 215 535 221
-rect 1949 221 1961 224
-rect 1995 252 2007 255
-rect 2409 255 2467 261
-rect 2409 252 2421 255
-rect 1995 224 2421 252
-rect 1995 221 2007 224
-rect 1949 215 2007 221
-rect 2409 221 2421 224
-rect 2455 221 2467 255
-rect 2409 215 2467 221
-rect 891 187 949 193
-rect 891 153 903 187
-rect 937 184 949 187
-rect 2087 187 2145 193
-rect 2087 184 2099 187
-rect 937 156 2099 184
-rect 937 153 949 156
-rect 891 147 949 153
-rect 2087 153 2099 156
-rect 2133 153 2145 187
-rect 2087 147 2145 153
-rect 523 119 581 125
-rect 523 85 535 119
-rect 569 116 581 119
-rect 1351 119 1409 125
-rect 1351 116 1363 119
-rect 569 88 1363 116
-rect 569 85 581 88
-rect 523 79 581 85
-rect 1351 85 1363 88
-rect 1397 116 1409 119
-rect 2639 119 2697 125
-rect 2639 116 2651 119
-rect 1397 88 2651 116
-rect 1397 85 1409 88
-rect 1351 79 1409 85
-rect 2639 85 2651 88
-rect 2685 85 2697 119
-rect 2639 79 2697 85
-rect 0 17 2944 48
+rect 1351 283 1409 289
+rect 1535 289 1547 292
+rect 1581 289 1593 323
+rect 1535 283 1593 289
+rect 431 255 489 261
+rect 431 221 443 255
+rect 477 252 489 255
+rect 1075 255 1133 261
+rect 1075 252 1087 255
+rect 477 224 1087 252
+rect 477 221 489 224
+rect 431 215 489 221
+rect 1075 221 1087 224
+rect 1121 221 1133 255
+rect 1075 215 1133 221
+rect 0 17 2116 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1253,50 +930,42 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2237 17
-rect 2271 -17 2329 17
-rect 2363 -17 2421 17
-rect 2455 -17 2513 17
-rect 2547 -17 2605 17
-rect 2639 -17 2697 17
-rect 2731 -17 2789 17
-rect 2823 -17 2881 17
-rect 2915 -17 2944 17
-rect 0 -48 2944 -17
+rect 2087 -17 2116 17
+rect 0 -48 2116 -17
 << labels >>
-flabel locali 213 425 247 527 0 FreeSans 160 0 0 0 D
+flabel locali 1685 425 1719 527 0 FreeSans 160 0 0 0 D
 port 1 nsew signal input
-flabel locali 121 425 155 527 0 FreeSans 160 0 0 0 GATE
+flabel locali 213 425 247 527 0 FreeSans 160 0 0 0 GATE
 port 2 nsew signal input
-flabel locali 2789 425 2823 527 0 FreeSans 160 0 0 0 Q
+flabel locali 1961 425 1995 527 0 FreeSans 160 0 0 0 Q
 port 3 nsew signal output
-flabel locali 2007 60 2041 126 0 FreeSans 160 0 0 0 n0
-flabel locali 1455 60 1489 126 0 FreeSans 160 0 0 0 n1
-flabel locali 811 60 845 126 0 FreeSans 160 0 0 0 n2
-flabel locali 627 60 661 126 0 FreeSans 160 0 0 0 n3
-flabel locali 2283 60 2317 126 0 FreeSans 160 0 0 0 g0
-flabel locali 75 60 109 126 0 FreeSans 160 0 0 0 g1
-flabel locali 1823 60 1857 126 0 FreeSans 160 0 0 0 g2
-flabel locali 1639 60 1673 126 0 FreeSans 160 0 0 0 g3
-flabel locali 259 60 293 126 0 FreeSans 160 0 0 0 da
-flabel locali 1087 60 1121 126 0 FreeSans 160 0 0 0 dc
-flabel locali 903 60 937 126 0 FreeSans 160 0 0 0 dt
-flabel locali 535 60 569 76 0 FreeSans 160 0 0 0 db
-flabel metal1 0 -48 2944 48 0 FreeSans 160 0 0 0 VGND
+flabel locali 443 153 477 184 0 FreeSans 160 0 0 0 n0
+flabel locali 259 153 293 323 0 FreeSans 160 0 0 0 n1
+flabel locali 995 153 1029 323 0 FreeSans 160 0 0 0 n2
+flabel locali 811 153 845 323 0 FreeSans 160 0 0 0 n3
+flabel ndiff 521 151 577 319 0 FreeSans 160 0 0 0 w0
+flabel ndiff 153 151 209 319 0 FreeSans 160 0 0 0 w1
+flabel ndiff 1073 151 1129 319 0 FreeSans 160 0 0 0 w2
+flabel ndiff 705 151 761 319 0 FreeSans 160 0 0 0 w3
+flabel locali 1731 187 1765 323 0 FreeSans 160 0 0 0 da
+flabel locali 1271 153 1305 323 0 FreeSans 160 0 0 0 dc
+flabel locali 1455 187 1489 323 0 FreeSans 160 0 0 0 qb
+flabel ndiff 1533 189 1589 319 0 FreeSans 160 0 0 0 s1
+flabel pdiff 1533 845 1589 973 0 FreeSans 160 0 0 0 t1
+flabel metal1 0 -48 2116 48 0 FreeSans 160 0 0 0 VGND
 port 4 nsew ground bidirectional
-flabel metal1 0 972 2944 1068 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 972 2116 1068 0 FreeSans 160 0 0 0 VPWR
 port 7 nsew power bidirectional
 flabel nwell 29 1003 63 1037 0 FreeSans 160 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell 29 0 63 17 0 FreeSans 160 0 0 0 VNB
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2944 1020
+string FIXED_BBOX 0 0 2116 1020
 string generator generator/hcg.tcl
 string LEFclass CORE
 string LEFsite hcg15t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 2944 476
-string MASKHINTS_PSDM 0 476 2944 1020
+string MASKHINTS_NSDM 0 0 2116 476
+string MASKHINTS_PSDM 0 476 2116 1020
 << end >>

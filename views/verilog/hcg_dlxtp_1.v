@@ -26,11 +26,11 @@ module hcg_dlxtp_1 (
     // delays of the Liberty at an input slew of 0.0230506 ns and a load of 0.01032 pF,
     // setup, hold and width at the same GATE and D slews
     specify
-        (D => Q) = (0.7125, 0.7261);
-        (posedge GATE => (Q +: D)) = (0.4329, 0.4960);
-        $setup(D, negedge GATE, 0.4801);
-        $hold(negedge GATE, D, -0.4558);
-        $width(posedge GATE, 0.2261);
+        (D => Q) = (0.4792, 0.4511);
+        (posedge GATE => (Q +: D)) = (0.3613, 0.3207);
+        $setup(D, negedge GATE, 0.2727);
+        $hold(negedge GATE, D, -0.2335);
+        $width(posedge GATE, 0.1281);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,11 @@
+* hcg_dlxtp_1 single strikes on the schematic, ss corner, 1.6 V, 100 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../devices.spice
+.include ../widths.spice
+.include ../wiring.spice
+.include schematic.spice
+.param vdd=1.6
+.temp 100
+xh vpwr vgnd d gate q hcg_dlxtp_1_schematic
+.include strikes_bench.spice
+.end

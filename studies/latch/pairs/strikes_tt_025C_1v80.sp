@@ -1,0 +1,11 @@
+* hcg_dlxtp_1 single strikes on the schematic, tt corner, 1.8 V, 25 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../devices.spice
+.include ../widths.spice
+.include ../wiring.spice
+.include schematic.spice
+.param vdd=1.8
+.temp 25
+xh vpwr vgnd d gate q hcg_dlxtp_1_schematic
+.include strikes_bench.spice
+.end

@@ -1,0 +1,7 @@
+* hcg_dlxtp_1 schematic, write and read back, fs corner, 1.80 V, 25 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+.param vdd=1.8
+.temp 25
+.include schematic.spice
+.include bench.spice
+.end

@@ -1,0 +1,7 @@
+* hcg_dlxtp_1 schematic, write and read back, fs corner, 1.60 V, -40 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+.param vdd=1.6
+.temp -40
+.include schematic.spice
+.include bench.spice
+.end

@@ -1,0 +1,4 @@
+* a device line cut short
+.SUBCKT garbled D GATE VGND VNB VPB VPWR
+MMC0 n0 GATE w0 VNB sky130_fd_pr__nfet_01v8 W=0.640
+.ENDS garbled

@@ -38,7 +38,7 @@ The least width of both nfet and pfet is 0.42 um. The specification allows nfets
 | `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`), `lib/` (one Liberty for each corner), `verilog/`, `datasheets/` |
 | `characterise/` | the characteriser: `spiceinit.tcl` (the kit's ngspice start-up, for sessions and batch runs), `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
 | `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `pending` (open items) |
-| `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell; `implants.py`, which keeps diffusion and taps 0.13 um from the opposite implant in every built cell; `wiring.py`, the wiring capacitance of each net of an extracted netlist; `pairs.py`, the distances between the drains of a cell's sensitive node pairs on its GDS |
+| `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell; `implants.py`, which keeps diffusion and taps 0.13 um from the opposite implant in every built cell; `wiring.py`, the wiring capacitance of each net of an extracted netlist; `pairs.py`, the distances between the drains of a cell's sensitive node pairs on its GDS; `write_paths.py`, which reads a storage cell's CDL and requires every clock nfet of its write stacks on the clock pin |
 | `tests/` | pytest cases, and in `tests/tcl/` the tclsh tests of the placer and router; inputs that we write are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |
 | `doc/` | the template, the generator, the characterisation, the latch, the design review's findings and the CI budget |
 | `studies/` | short runs that answer review cases or compare placements, each with its own run script |

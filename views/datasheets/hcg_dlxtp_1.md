@@ -10,13 +10,13 @@ hcg_dlxtp_1 is a DICE latch, transparent while GATE is high (Q = D). Its counter
 | Q | output |
 | VPWR, VGND, VPB, VNB | supply and bodies |
 
-Area: 75.072 um2 (the kit's cell: 15.014 um2).
+Area: 53.958 um2 (the kit's cell: 15.014 um2).
 
 Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 inputs), constraints at GATE and D slews of 0.0230506 ns. Delays run from 50 % to 50 %; our slews from 10 % to 90 % and the kit's from 20 % to 80 %. Setup and hold are the larger of D rising and D falling; energy is the internal energy of one rising and one falling Q.
 
 | Corner | Cell | D to Q rise (ps) | D to Q fall (ps) | GATE to Q rise (ps) | GATE to Q fall (ps) | Setup (ps) | Hold (ps) | Least GATE pulse (ps) | Energy, D arc (fJ) | D capacitance (fF) | GATE capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | hcg_dlxtp_1 | 712.5 | 726.1 | 432.9 | 496.0 | 480.1 | -455.8 | 226.1 | 309.34 | 2.03 | 13.12 |
+| tt_025C_1v80 | hcg_dlxtp_1 | 479.2 | 451.1 | 361.3 | 320.7 | 272.7 | -233.5 | 128.1 | 283.17 | 2.33 | 6.06 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlxtp_1 | 362.1 | 243.5 | 345.3 | 288.5 | 194.8 | -25.7 | 194.9 | 40.88 | 1.77 | 1.75 |
-| ss_100C_1v60 | hcg_dlxtp_1 | 1182.2 | 1208.8 | 708.8 | 852.8 | 821.3 | -758.9 | 398.7 | 256.86 | 1.99 | 12.72 |
+| ss_100C_1v60 | hcg_dlxtp_1 | 732.4 | 699.8 | 556.2 | 509.9 | 428.0 | -371.5 | 212.7 | 240.50 | 2.29 | 6.07 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dlxtp_1 | 725.8 | 476.7 | 696.3 | 564.6 | 428.3 | -56.4 | 418.1 | 33.22 | 1.66 | 1.64 |

@@ -1,140 +1,119 @@
-# Pair strike study of hcg_dlxtp_1
+# Strike studies of hcg_dlxtp_1
 
-hcg_dlxtp_1 stores its state on the four DICE nodes n0 to n3. Node i is pulled up by MPi, gated by n(i-1), and pulled down by MNi, gated by n(i+1). A stored 1 has n0 = n2 = high and n1 = n3 = low, and a stored 0 is the reverse. While GATE is low, the four write gates are off. Each write pfet is held off by the output gi of its own GATE inverter, which is high. The write gates of n0 and n2 take their value from dt and those of n1 and n3 from db. D drives one inverter, whose output da drives the inverter that gives dt and an inverter that gives dc, which no write gate loads. dc drives the inverter that gives db.
+hcg_dlxtp_1 stores D on the DICE nodes n0 and n2 and its inverse on n1 and n3. Node i is pulled up by MPi, gated by n(i-1), and pulled down by MNi, gated by n(i+1). Each node has a pull-down write stack: the clock nfet MCi (gated by GATE) between the node and the middle node wi, and the data nfet MDi (gated by da for n0 and n2, by dc for n1 and n3) between wi and VGND. The input stage gives da = !D and dc = !da. A guard gate reads n0 and n2 and drives qb (through s1 in its nfet stack and t1 in its pfet stack), and an output inverter drives Q.
 
-A strike on one node is undone by the other three, so a single hit cannot flip the latch. Charge collected by two drains at once can, and the layout has to keep the weakest pairs apart. This study finds the least equal charge per drain that flips the latch for every pair of drains that can both push against the stored value.
-
-The deck uses the shared netlist `../dlxtp.spice`, the device wrappers in `../devices.spice` and the library's widths from `generator/topology/dlxtp.tcl` in `../widths.spice`. The widths and their reasons are listed in `../write/README.md`. Every device of the core, the write gates, the GATE inverters, the D input stage and the guard gate is 0.42 um. The netlist is a schematic with no layout parasitics, but every drain and source has an area of 0.29 um times W.
+While GATE is low, every clock nfet is off. A strike on one storage node is undone by the other three, so a single strike should not flip the latch. Charge collected by two drains at once can flip it, and the layout keeps the weak pairs apart. We run two studies here. The pair study at ss, 1.60 V, 100 C finds the least equal charge per drain that flips the latch for every pair of diffusions. The strike study hits every diffusion alone with 100 fC at nine corners, on the schematic and on the extracted netlist, and must see no upset.
 
 ## Strike sites
 
-A strike on an nfet drain pulls its node down (current from the node to VGND), and a strike on a pfet drain pulls it up (current from VPWR into the node). Only the polarity that opposes the stored value can help an upset, so each stored value has four core sites. The GATE inverter outputs g0 to g3 are also included. A strike on the nfet drain of MNGi pulls gi down and turns on the write pfet MPWi, which then drives the opposite value from dt or db into node i. The four nets of the D input stage (da, dc, dt and db) are struck with both polarities. A strike that drives dt or db past a rail turns on a write gate's nfet (below VGND) or pfet (above VPWR) without any GATE edge.
+A strike on an nfet diffusion draws current from its net into VGND and pulls it below ground. A strike on a pfet diffusion drives current from VPWR into its net and pushes it above VPWR. Each net is struck from every kind of diffusion that it has, which gives 22 sites.
 
-| Stored value | D during the strike | Core sites | Write gate sites | Input stage sites |
-|--------------|---------------------|------------|------------------|-------------------|
-| 1 | 0 | n0:nfet, n2:nfet, n1:pfet, n3:pfet | g0:nfet to g3:nfet | da, dc, dt and db, nfet and pfet |
-| 0 | 1 | n0:pfet, n2:pfet, n1:nfet, n3:nfet | g0:nfet to g3:nfet | da, dc, dt and db, nfet and pfet |
+| Net | nfet diffusion | pfet diffusion |
+|-----|----------------|----------------|
+| n0 to n3 | MNi and MCi | MPi |
+| w0 to w3 | MCi and MDi | none |
+| da | MNDA | MPDA |
+| dc | MNDC | MPDC |
+| s1 | MNQ2 and MNQ0 | none |
+| t1 | none | MPQ2 and MPQ0 |
+| qb | MNQ2 | MPQ2 |
+| q | MNO | MPO |
 
-The guard gate and the output inverter have no path back into the core.
+The middle node wi lies in the same diffusion strip as node i's nfet drain, so its pairs (w0 with n2's nfet or with n3's pfet, for example) are reported as pairs of their own. A strike that pulls wi below ground can turn on the clock nfet MCi with GATE low and pull node i down.
+
+## Decks
+
+| File | Contents |
+|------|----------|
+| `schematic.spice` | The flat schematic `../dlxtp.spice` as the subcircuit `hcg_dlxtp_1_schematic`, so that both views are instance `xh` and their nets are struck and probed by the same names (`xh.n0`) |
+| `stimulus.spice` | Supplies, GATE, D, the 5 fF load on Q and the strike current |
+| `strike_sites.spice` | The 22 strike sources, each a B-source in series with a 0 V source that measures it |
+| `pairs_bench.spice`, `pairs_store1_ss_100C_1v60.sp`, `pairs_store0_ss_100C_1v60.sp` | The pair study on the schematic, one deck for each stored value |
+| `strikes_bench.spice` | The single strikes |
+| `strikes_*.sp` | Single strikes on the schematic, one deck a corner (`strikes_ss_100C_1v60.sp`) |
+| `extracted_*.sp` | Single strikes on `build/extracted/hcg_dlxtp_1.spice`, one deck a corner |
+
+Every schematic deck takes the widths of `../widths.spice`, the wiring capacitance of `../wiring.spice` (from each net to ground, taken from the extracted layout) and the device wrappers of `../devices.spice`, in which every drain and source has an area of 0.29 um times W. The strike decks keep that wiring. The pair decks set it to zero, because the pair rows are chosen before the layout's wiring is known, and a node without its wiring flips at a lower charge, so the bare schematic errs towards more pairs. The extracted decks instantiate the cell with its own ports (`D GATE Q VGND VNB VPB VPWR`) and add no wiring.
+
+The corners are the five Liberty corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, sf and fs at 1.80 V and 25 C) and sf and fs at 1.60 V, at 100 C and at -40 C, with the sections of the kit's combined models.
 
 ## Testbench
 
-All runs use the `ss` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at 1.60 V and 100 C. D and GATE are ideal sources with 50 ps edges, and Q drives 5 fF.
+D and GATE are ideal sources with 50 ps edges, and every time below is the middle of an edge. GATE is high at time zero with D at the stored value, so the operating point writes it.
 
 | Time (ns) | Event |
 |-----------|-------|
-| 0 to 0.5 | GATE high, D at the stored value, so the operating point writes it |
 | 0.5 | GATE falls |
-| 0.7 | D changes to the opposite value |
-| 0.95 | n0 to n3 and Q checked to hold the stored value |
+| 0.7 | D turns to the opposite value, or stays |
+| 0.95 | n0 to n3 and Q checked to hold the stored value, within 10 % of the supply of their rails |
 | 1.0 | Strike starts |
-| 4.0 | n0 to n3 read, 3 ns after the strike |
+| 3.0 | n0 to n3 and Q read, 2 ns after the strike |
 
-The strike current is i(t) = I0 (exp(-t/500 ps) - exp(-t/20 ps)) with I0 = Q / 480 ps, so Q is the total collected charge. It is a B-source in series with a 0 V source that measures it. By the read, 99.77 fC of a 100 fC strike has been collected.
+The strike current is i(t) = I0 (exp(-t/500 ps) - exp(-t/20 ps)) with I0 = Q / 480 ps, so that Q is the total collected charge. By the read, 98.1 fC of a 100 fC strike has been collected. The latch has held when n0 to n3 and Q are all on their stored side of half supply at the read. Any other outcome is an upset, including a latch that flipped only part of the way and a Q that has not yet recovered. Every run checks the stored value before its strike, and the reference run of each case (no strike) must hold as well.
 
-The latch has held when all four nodes are on their stored side of half supply at the read. Every other outcome counts as a flip, including a run whose nodes are still between the rails at the read (reported as unsettled).
+The transient runs with a 5 ps maximum step. ngspice starts from the `.spiceinit` of its run folder, which `characterise/spiceinit.tcl` writes with the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed.
 
-The search has three steps for each stored value:
+### Pair study
 
-1. Each of the 16 sites alone is struck with 100 fC. These runs also report how far the struck net leaves its rails and how far the stored nodes move.
-2. Each of the 120 pairs of sites is struck with 100 fC on each drain.
-3. A pair that flipped at 100 fC is struck again from 5 fC upwards in 5 fC steps until it flips, and then once halfway between that charge and the step below.
+For each stored value and each level of D (equal to the stored value, and opposite to it), every pair of the 22 sites is struck with 100 fC on each site. The nfet and pfet sites of one net are not paired, since their equal and opposite currents on the same net only pass from VPWR to VGND, which leaves 223 pairs in each of the four cases. A pair that does not hold at 100 fC is struck again from 5 fC upwards in 5 fC steps until it first upsets, and then once halfway between that charge and the step below, so the least charge is found to 2.5 fC. The ladder stops at the first upset on the way up and does not test the charges above it.
 
-A pair that holds at 100 fC is not laddered, so its largest held charge is 100 fC. The transient has a 5 ps maximum step. ngspice starts from the `.spiceinit` of its run folder, which `characterise/spiceinit.tcl` writes with the kit's start-up from `libs.tech/ngspice/spinit`, one thread and a fixed seed.
+### Single strikes
 
-## Single strikes on the D input stage
-
-The pair deck holds D opposite to the stored value. A driver's output is then held by its stronger transistor against the polarity that opposes the stored value (dt at 0 by its nfet, with a 1 stored). With D equal to the stored value, dt or db sits at the other rail, held by its pfet, and an nfet drain strike can pull it from there to below VGND. So `drivers_bench.spice` strikes each of the eight input stage sites alone with 50, 100 and 150 fC, with D equal and opposite, for both stored values, and reports whether the latch held and the extremes of the struck net. Both decks take the strike sources of the input stage's nets from `input_stage_strikes.spice`. It runs at ss, 1.60 V, 100 C (`drivers_ss_100C_1v60.sp`) and at sf, 1.60 V, -40 C (`drivers_sf_n40C_1v60.sp`), the corner at which the input stage's review found an upset (finding R30 in `doc/design_review.rst`).
+Each of the 22 sites alone is struck with 100 fC, for both stored values and both levels of D, which gives 88 strikes a corner. Each strike reports whether the latch held, the struck net's extremes, and the margin: the least stored-high node of n0 to n3 less the greatest stored-low node, at the read. An upset strike is run again for 8 ns, which tells whether n0 to n3 lost the value or only Q was late, and gives the last time that Q crossed half supply.
 
 ## Running
 
-Run `studies/latch/pairs/run.sh` from any folder. It needs `ngspice` and `tclsh` on the path and `PDK_ROOT` set, and it takes about 11 minutes. ngspice runs in a scratch folder, so nothing is written into the repository. The script prints a `name = value` line for every run (for example `store1_n0_nfet_n2_nfet_25fC_held = 1`) and the result of each pair (`store1_n0_nfet_n2_nfet_least_flip_fC = 30`). It exits non-zero when the run folder's `.spiceinit` cannot be written, when an ngspice run or a measurement fails, when a figure is not a number, when a stored value is not in place before the strike, when a single site flips the latch at 100 fC in the pair deck, or when any strike of the ss input stage deck upsets the latch. The upsets of the sf input stage deck are printed and not judged, because they are the failing case of a listed miss (`latch-driver-strike` in `tests/tcl/misses.test`).
+Run `studies/latch/pairs/run.sh` from any folder. It needs `ngspice` and `tclsh` on the path, `PDK_ROOT` set, and the extracted netlist `build/extracted/hcg_dlxtp_1.spice` in the same checkout. The decks run in three lanes side by side (at most three ngspice processes, one thread each), and ngspice runs in a scratch folder, so nothing is written into the repository. The script prints every figure as a `name = value` line prefixed with its deck, then the flipping pairs of each pair deck and the upsets and least margin of each strike deck.
+
+It exits non-zero when the run folder's `.spiceinit` cannot be written, an ngspice run or a measurement fails, a figure is not a number or is missing, a stored value is not in place before a strike or a reference run does not hold, the extracted netlist is missing or lacks the ports or a struck net, a strike did not deliver its charge, or a single strike upsets the latch at any corner in either view. The flipping pairs of the pair decks are a measurement and are printed, not judged.
 
 ## Results
 
-The figures below are the output of `run.sh` on 2026-12-20, with the 38-transistor D input stage. The 36-transistor form, in which D drove the db driver itself, gave the same least flipping charges for every pair that it shared.
+The figures below are the output of `studies/latch/pairs/run.sh` on 2026-12-20, which exited 0 after 371 s (14 min of CPU time in three lanes). The run used the widths of `../widths.spice` at that time: 0.84 um for the stacks, the core nfets and MNDC, 0.64 um for the core pfets, MPDA and the guard pfets, 0.65 um for MNDA, the guard nfets and MNO, 0.84 um for MPDC and 1.0 um for MPO. The schematic strike decks had 3.31, 1.83, 3.82 and 2.17 fF on n0 to n3, 3.17 fF on da, 2.13 fF on dc and 1.86 fF on qb from `../wiring.spice`. The extracted netlist in `build/extracted` at that time had the same widths.
 
-Both stored values were in place before the strikes. Each of the 32 sites alone held at 100 fC.
+Every stored value was in place before every strike, and every reference run held.
 
-### Core pairs
+### Pairs that flip at or below 100 fC
 
-| Stored value | Pair | Least flipping charge (fC) | Largest held charge (fC) |
-|--------------|------|----------------------------|--------------------------|
-| 1 | n0:nfet, n2:nfet | 30 | 27.5 |
-| 1 | n1:pfet, n3:pfet | 60 | 57.5 |
-| 1 | n0:nfet, n3:pfet | 17.5 | 15 |
-| 1 | n2:nfet, n1:pfet | 17.5 | 15 |
-| 1 | n0:nfet, n1:pfet | held at 100 | 100 |
-| 1 | n2:nfet, n3:pfet | held at 100 | 100 |
-| 0 | n0:pfet, n2:pfet | 60 | 57.5 |
-| 0 | n1:nfet, n3:nfet | 27.5 | 25 |
-| 0 | n1:nfet, n0:pfet | 17.5 | 15 |
-| 0 | n3:nfet, n2:pfet | 17.5 | 15 |
-| 0 | n1:nfet, n2:pfet | held at 100 | 100 |
-| 0 | n3:nfet, n0:pfet | held at 100 | 100 |
+For each stored value, 7 of the 223 pairs flip at or below 100 fC with D equal and 3 with D opposite. The three core pairs of each stored value flip at the same charge with either level of D, so the table has 14 rows. Every one of them flipped cleanly at its least charge, with n0 to n3 and Q all at the opposite value at the read. The largest charge that held is 2.5 fC below each figure.
 
-The core pairs give the same charges as before the input stage. The weakest pairs are a node's nfet drain with its neighbour's pfet drain (17.5 fC for both stored values), as listed in the `pair` lines of the topology table.
+| Stored value | D | Pair | Least flipping charge (fC) |
+|--------------|---|------|----------------------------|
+| 1 | equal and opposite | n0:nfet, n3:pfet | 30 |
+| 1 | equal and opposite | n2:nfet, n1:pfet | 30 |
+| 1 | equal and opposite | n0:nfet, n2:nfet | 45 |
+| 1 | equal | w0:nfet, n3:pfet | 70 |
+| 1 | equal | w2:nfet, n1:pfet | 70 |
+| 1 | equal | n0:nfet, w2:nfet | 80 |
+| 1 | equal | n2:nfet, w0:nfet | 80 |
+| 0 | equal and opposite | n1:nfet, n0:pfet | 30 |
+| 0 | equal and opposite | n3:nfet, n2:pfet | 30 |
+| 0 | equal and opposite | n1:nfet, n3:nfet | 45 |
+| 0 | equal | w1:nfet, n0:pfet | 67.5 |
+| 0 | equal | w3:nfet, n2:pfet | 67.5 |
+| 0 | equal | n1:nfet, w3:nfet | 75 |
+| 0 | equal | n3:nfet, w1:nfet | 75 |
 
-### Pairs with a GATE inverter output that flip below 100 fC
+The weakest pairs are a node's nfet drain with the pfet drain of the node before it (n0 with n3), as in every DICE cell, then the two nfet drains of the nodes that hold a 1. The pfet drains of the two nodes that hold a 0 now hold at 100 fC.
 
-| Stored value | Pair | Least flipping charge (fC) | Largest held charge (fC) |
-|--------------|------|----------------------------|--------------------------|
-| 1 | n0:nfet, g3:nfet | 30 | 27.5 |
-| 1 | n2:nfet, g1:nfet | 30 | 27.5 |
-| 1 | n3:pfet, g0:nfet | 32.5 (unsettled) | 30 |
-| 1 | n1:pfet, g2:nfet | 35 | 32.5 |
-| 1 | g0:nfet, g3:nfet | 35 | 32.5 |
-| 1 | g1:nfet, g2:nfet | 35 | 32.5 |
-| 1 | n0:nfet, g2:nfet | 37.5 | 35 |
-| 1 | n2:nfet, g0:nfet | 37.5 | 35 |
-| 1 | n1:pfet, g3:nfet | 70 | 67.5 |
-| 1 | n3:pfet, g1:nfet | 70 | 67.5 |
-| 0 | n0:pfet, g1:nfet | 32.5 (unsettled) | 30 |
-| 0 | n2:pfet, g3:nfet | 32.5 (unsettled) | 30 |
-| 0 | n1:nfet, g0:nfet | 32.5 | 30 |
-| 0 | n3:nfet, g2:nfet | 32.5 | 30 |
-| 0 | g0:nfet, g1:nfet | 35 | 32.5 |
-| 0 | g2:nfet, g3:nfet | 35 | 32.5 |
-| 0 | n1:nfet, g3:nfet | 37.5 | 35 |
-| 0 | n3:nfet, g1:nfet | 37.5 | 35 |
-| 0 | n0:pfet, g2:nfet | 72.5 | 70 |
-| 0 | n2:pfet, g0:nfet | 72.5 | 70 |
+The middle-node pairs flip only with D equal to the stored value. With a 1 stored and D high, da is low and the data nfets of n0 and n2 are off, so w0 and w2 float. A strike then takes w0 down to -0.73 V (the schematic's single strike at ss), which turns on the clock nfet MC0 with GATE low and pulls n0 down like a weaker strike on n0 itself. With D low, MD0 is on and holds w0 above -0.29 V in the same strike, and no pair with w0 or w2 flips. The pairs with the middle nodes of the nodes that hold a 0 (w1 and w3 with a 1 stored) never flip, because those nodes are already low.
 
-The same 20 pairs flip as when D drove the write gates itself, at charges within 7.5 fC of the earlier ones. A strike on gi opens its write gate's pfet, and the driver behind it then pulls node i towards the opposite value, like a weaker strike on node i.
+No pair with da, dc, s1, t1, qb or q flips the latch.
 
-### Pairs with a write driver's output that flip below 100 fC
+### Single strikes at nine corners
 
-| Stored value | Pair | Least flipping charge (fC) | Largest held charge (fC) |
-|--------------|------|----------------------------|--------------------------|
-| 1 | n0:nfet, db:pfet | 67.5 (unsettled) | 65 |
-| 1 | n2:nfet, db:pfet | 67.5 (unsettled) | 65 |
-| 1 | n1:pfet, db:pfet | 77.5 | 75 |
-| 1 | n3:pfet, db:pfet | 77.5 | 75 |
-| 1 | g0:nfet, db:pfet | 92.5 (unsettled) | 90 |
-| 1 | g2:nfet, db:pfet | 92.5 (unsettled) | 90 |
-| 0 | n1:nfet, dt:pfet | 82.5 (unsettled) | 80 |
-| 0 | n3:nfet, dt:pfet | 82.5 (unsettled) | 80 |
-| 0 | n0:pfet, dt:pfet | 90 | 87.5 |
-| 0 | n2:pfet, dt:pfet | 90 | 87.5 |
+Each deck struck 88 sites at 100 fC. The margin is the least separation of the stored high nodes from the stored low nodes at the read, 2 ns after the strike, over all the strikes of the corner.
 
-A pfet drain strike pushes db (1 stored, D low, db high) or dt (0 stored, D high, dt high) above VPWR, and both write pfets that it feeds open a little. Alone this moves the low nodes by at most 32 mV, but with a second strike on the core it flips the latch from 67.5 fC. No pair with da or dc flips, nor any pair of an nfet drain strike on dt or db. The pairs of db with n1 and n3 and of dt with n0 and n2 cannot be kept apart, since the driver's output is the source of the write pfet whose drain is the node, one gate away.
+| Corner | Schematic upsets | Schematic margin (V) | Extracted upsets | Extracted margin (V) |
+|--------|------------------|----------------------|------------------|----------------------|
+| tt, 1.80 V, 25 C | 0 | 1.775 | 0 | 1.775 |
+| ss, 1.60 V, 100 C | 0 | 1.565 | 0 | 1.566 |
+| ff, 1.95 V, -40 C | 0 | 1.930 | 0 | 1.930 |
+| sf, 1.80 V, 25 C | 0 | 1.771 | 0 | 1.771 |
+| fs, 1.80 V, 25 C | 0 | 1.778 | 0 | 1.778 |
+| sf, 1.60 V, 100 C | 0 | 1.567 | 0 | 1.567 |
+| sf, 1.60 V, -40 C | 0 | 1.561 | 0 | 1.562 |
+| fs, 1.60 V, 100 C | 0 | 1.574 | 0 | 1.574 |
+| fs, 1.60 V, -40 C | 0 | 1.574 | 0 | 1.574 |
 
-### Single sites of the input stage, with D opposite
-
-| Stored value | Site | Struck net, least and greatest (V) | Stored high nodes, least (V) | Stored low nodes, greatest (V) |
-|--------------|------|------------------------------------|------------------------------|--------------------------------|
-| 1 | dt:nfet | -0.583, -0.002 | 1.561 | 0.001 |
-| 1 | db:pfet | 1.607, 2.389 | 1.599 | 0.032 |
-| 0 | dt:pfet | 1.607, 2.389 | 1.599 | 0.032 |
-| 0 | db:nfet | -0.583, -0.002 | 1.557 | 0.001 |
-
-These are the four sites that drive a write gate past a rail against the stored value. The struck driver goes 0.58 to 0.79 V past its rail and turns its write gates partly on, but the stored nodes move by 43 mV at most. A strike on da or dc drives it past either rail (-0.80 to 2.54 V), but the stored nodes move by less than 1 mV.
-
-### Single sites of the input stage, with D equal
-
-| Corner | Upsets in 96 strikes | Strikes that upset |
-|--------|----------------------|--------------------|
-| ss, 1.60 V, 100 C | 0 | none, up to 150 fC |
-| sf, 1.60 V, -40 C | 4 | dt:nfet with a 1 stored, db:nfet with a 0 stored, at 100 and 150 fC |
-
-With D equal to the stored value, dt (1 stored) or db (0 stored) is high and held by its 0.42 um pfet. An nfet drain strike pulls it below VGND, which opens both of its write gates' nfets at once and pulls two same-polarity nodes together, the case of the n0 and n2 nfet pair. At ss this holds up to 150 fC, but at sf, 1.60 V, -40 C 100 fC flips the latch. This is finding R30 and the listed miss `latch-driver-strike`. The fix is one driver for each write gate, so that a struck driver opens one gate and disturbs one node, which the ring restores.
+In both views the least margin at every corner comes from the nfet strike on n2 with a 1 stored and D equal, whose struck node is still 20 mV (ff) to 39 mV (sf, 1.60 V, -40 C) below its rail at the read.

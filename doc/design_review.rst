@@ -310,7 +310,7 @@ The 38-transistor latch had a single point of failure (R30) and a slow, costly w
      - at ss, 1.60 V, 100 C with GATE low, a free ``op`` settles in the other stored state and leaks about 2.1 nA where the cell leaks about 0.4 nA, so an energy window that waits for 1 nA of it never closes
      - medium
      - the stored state set by ``.nodeset`` before every operating point; leakage states that carry Q; the internal energy of D edges while GATE is low
-     - ``tests/tcl/characterise.test``: the nodeset line and its refusals, the job refusing a free operating point, and a D edge with GATE low at ss in both stored states that closes inside the limit and agrees with a batch run of four times the window (latch-nodeset-*, latch-free-op, latch-opaque-energy)
+     - ``tests/tcl/characterise.test``: the nodeset line and its refusals, the job refusing a free operating point, and a D edge with GATE low at ss in both stored states that closes inside the limit and agrees with a batch run of four times the window (``latch-nodeset-*``, ``latch-free-op``, ``latch-opaque-energy``)
    * - R41
      - with a 1 stored and D equal, the middle node of n0's stack pulled below ground turns on the clock nfet and discharges n0, so its pairs with n3's pfet drain and n2's nfet drain flip the latch, and a layout could put them side by side
      - medium
@@ -398,7 +398,7 @@ The generator and the characteriser as built met eleven more faults, each fixed 
      - ``tests/tcl/place.test`` (the latch in at most 24 sites); ``studies/latch/sweep``
    * - a latch whose nfets stand near the gap routed GATE to gate contacts below three clock nfets, on the rail side, where nothing joined the contact's pad to its gate: the placer offered such places, and LVS of ``signoff extract`` found three GATE gates on nets of their own
      - the placer offers a gate contact only on the gap side of every device that it feeds
-     - ``tests/tcl/place.test`` (gate-contacts-joined-*): every contact offered in the latch drawn at the rail, near the gap and against the gap, and in hcg_inv_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4, is joined by poly to each gate of its group; the latch's cases fail on the placer before the fix
+     - ``tests/tcl/place.test`` (``gate-contacts-joined-*``): every contact offered in the latch drawn at the rail, near the gap and against the gap, and in hcg_inv_1, hcg_buf_8, hcg_maj3_1 and hcg_maj3_4, is joined by poly to each gate of its group; the latch's cases fail on the placer before the fix
    * - a label on a net with no contact, such as a stack's middle node, was silently left out, because labels were put only on contact straps
      - such a net is labelled on its diffusion, and a label that finds neither stops the generator with the net's name
      - ``studies/latch/pairs``, whose extracted decks strike w0 to w3 by name and fail when a net is missing; ``tests/test_pairs.py`` on the built latch, whose middle-node rows read the diffusion labels

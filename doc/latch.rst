@@ -77,7 +77,7 @@ Widths
 
 The stacks must be at least 0.64 um wide, because stacks of 0.42 um fail to write at fs, 1.60 V, 100 °C (finding R39). The widths were picked on the schematic with each net's wiring capacitance from an extracted layout added, since wiring nearly doubled the write time of the 38-transistor latch (finding R37). ``studies/latch/sweep`` sweeps the stacks (0.64, 0.84 and 1.0 um) against the core pfets (0.42 and 0.64 um) with the wiring of the first extracted layout, at tt and at ss, 1.60 V, 100 °C, and takes the point with the least worse-edge D to Q at tt that writes both values at all nine corners of the write study.
 
-The first run of the sweep chose 0.84 um stacks with 0.42 um core pfets, at 562 ps from D to Q at tt. Its stage deck (``studies/latch/sweep/stage_tt_025C_1v80.sp``) showed where the time went on the D rise: dc rising through a 0.42 um MPDC (96 ps), n0 rising through a 0.42 um core pfet (182 ps) and qb falling through the 0.42 um guard nfets (123 ps). MPDC went to 0.84 um, MNDA and the guard nfets to 0.65 um, and MPDA and the guard pfets to 0.64 um, no wider, since D must stay under 3 fF. With those widths the sweep, run again, chose 0.84 um stacks with 0.64 um core pfets (``studies/latch/sweep``, run of 2026-12-20):
+The first run of the sweep, with the input stage and the guard gate at 0.42 and 0.64 um, chose 0.84 um stacks with 0.42 um core pfets, at 562 ps from D to Q at tt. The stage deck (``studies/latch/sweep/stage_tt_025C_1v80.sp``) shows where the time goes on the D rise with those devices at 0.42 um: dc rising through MPDC (96 ps), n0 rising through its core pfet (182 ps) and qb falling through the guard nfets (123 ps). MPDC went to 0.84 um, MNDA and the guard nfets to 0.65 um, and MPDA and the guard pfets to 0.64 um, no wider, since D must stay under 3 fF. With those widths the sweep, run again, chose 0.84 um stacks with 0.64 um core pfets (``studies/latch/sweep``, run of 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The cell is 23 sites wide (10.58 um by 5.10 um, 53.958 um²). The nfet row is on
 .. figure:: ../build/doc/hcg_dlxtp_1.png
    :width: 100%
 
-   hcg_dlxtp_1, drawn from the built GDS by KLayout (``make picture``, not committed). The nfet row runs along the bottom half, one diffusion for the four stacks and core nfets from the left, then the guard gate with MNDA and the output nfet. The storage nodes are labelled on the li1 straps of their nfet drains, and the stacks' middle nodes on their own diffusion.
+   hcg_dlxtp_1, drawn from the built GDS by KLayout (``make picture``, not committed). The nfet row runs along the bottom half, one diffusion for the four stacks and core nfets from the left, then the guard gate with MNDA and the output nfet. The storage nodes are labelled on li1 straps of their drains, and the stacks' middle nodes on their own diffusion.
 
 The orders were searched with a scratch script that is not kept in the project. At 0.64 um stacks 91 tables (orders and alignments of the rows) were tried, and 30 routed and passed the extraction's LVS, 10 of them in 23 sites, 15 in 24 and 5 in 25. Twelve of them were tried again at 0.84 um (8 routed) and eleven at the final widths (7 routed, four of them in 23 sites). Of those the order drawn has the least wiring on the four storage nodes, da and dc together (16.4 fF), 0.01 fF under the best order in 24 sites. None was tried below 23 sites, which the nfet row's 17 gates and two cuts set. The extracted wiring of each net, from ``checks/wiring.py`` on ``signoff extract`` of the cell as committed:
 

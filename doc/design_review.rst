@@ -275,7 +275,7 @@ Finding R17 came with the plan's change of the latch's D input stage. While the 
 The pull-down latch
 -------------------
 
-The 38-transistor latch had a single point of failure (R30) and a slow, costly write, and a schematic study of four write structures in the plan's fifth round found pull-down stacks best. Findings R36 to R41 came from that study and its review. Before the latch was built, one reviewer with only the issue's text and the plan looked for faults in it on a schematic of their own and found R42 to R44. Their decks are not part of the project.
+The 38-transistor latch had a single point of failure (R30) and a slow, costly write, and a schematic study of four write structures in the plan's fifth round found pull-down stacks best. Findings R36 to R41 came from that study and its review. While the latch was being built, one reviewer with only the issue's text and the plan looked for faults in it on a schematic of their own and found R42 to R44; their report came in after the first layout and before the widths were settled. Their decks are not part of the project.
 
 .. list-table::
    :header-rows: 1

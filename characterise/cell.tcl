@@ -87,14 +87,20 @@ proc char::describe {cell {topology ""}} {
     return [description $cell $inputs [lindex $outputs 0] $function $drive]
 }
 
-# Port order of the extracted subcircuit
-proc char::subckt_ports {netlist cell} {
+# The text of the cell's extracted netlist
+proc char::netlist_text {netlist cell} {
     if {![file readable $netlist]} {
         error "$cell: no extracted netlist at $netlist"
     }
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Port order of the extracted subcircuit
+proc char::subckt_ports {netlist cell} {
+    set text [netlist_text $netlist $cell]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
         error "$cell: $netlist holds no subcircuit $cell"
     }

@@ -67,23 +67,42 @@ proc char::operating_points {sessionName description vdd} {
     upvar 1 $sessionName session
     set result [dict create]
     foreach state [input_states [dict get $description inputs]] {
-        set sources [dict create vpwr $vdd vpb $vdd]
-        dict for {pin level} $state {
-            dict set sources v[string tolower $pin] [expr {$level ? $vdd : 0}]
-        }
-        set probes [lmap source [dict keys $sources] {format i(%s) $source}]
-        lassign [session::point $session [static_levels $state $vdd] [list op "print [join $probes]"]] session outcome
+        set sources [state_sources $state $vdd]
+        lassign [session::point $session [static_levels $state $vdd] [list op "print [join [source_probes $sources]]"]] session outcome
         set values [session::values [dict get $outcome lines]]
-        set power 0.0
-        dict for {source volts} $sources {
-            if {[dict get $outcome status] ne "ok" || ![dict exists $values i($source)]} {
-                error "[dict get $description cell]: the leakage of state $state was not measured: [join [dict get $outcome errors] {; }]"
-            }
-            set power [expr {$power - $volts * [dict get $values i($source)]}]
+        set label "[dict get $description cell]: the leakage of state $state was not measured"
+        if {[dict get $outcome status] ne "ok"} {
+            error "$label: [join [dict get $outcome errors] {; }]"
         }
-        dict set result $state [dict create leakage [expr {abs($power) * 1e9}] supply [dict get $values i(vpwr)]]
+        dict set result $state [static_figures $sources $values $label]
     }
     return $result
+}
+
+# The sources of an input state: the supply, the n-well and every input
+proc char::state_sources {state vdd} {
+    set sources [dict create vpwr $vdd vpb $vdd]
+    dict for {pin level} $state {
+        dict set sources v[string tolower $pin] [expr {$level ? $vdd : 0}]
+    }
+    return $sources
+}
+
+proc char::source_probes {sources} {
+    return [lmap source [dict keys $sources] {format i(%s) $source}]
+}
+
+# An operating point's leakage in nW, the static power of every source, and
+# the supply's own current; label names a missing current
+proc char::static_figures {sources values label} {
+    set power 0.0
+    dict for {source volts} $sources {
+        if {![dict exists $values i($source)]} {
+            error $label
+        }
+        set power [expr {$power - $volts * [dict get $values i($source)]}]
+    }
+    return [dict create leakage [expr {abs($power) * 1e9}] supply [dict get $values i(vpwr)]]
 }
 
 # The input state of an arc's side state with its pin at level, with the

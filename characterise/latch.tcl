@@ -65,12 +65,7 @@ proc char::latch::write_deck {path description corner netlist {storage {}}} {
 # the storage nets of the cell's instance X1. Every net must be one of the
 # extracted subcircuit's own, since ngspice refuses the whole deck otherwise.
 proc char::latch::nodesets {netlist cell storage} {
-    if {![file readable $netlist]} {
-        error "$cell: no extracted netlist at $netlist"
-    }
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
+    set text [char::netlist_text $netlist $cell]
     set words {}
     set inside 0
     set closed 0
@@ -258,10 +253,9 @@ proc char::latch::operating_points {sessionName description vdd} {
     foreach {data gate stored} $states {
         set state [list D $data GATE $gate Q $stored]
         set sequence [dict create gate_start $gate gate_edges {} data_start $data data_edges {} stored $stored]
-        set sources [dict create vpwr $vdd vpb $vdd vd [expr {$data * $vdd}] vgate [expr {$gate * $vdd}]]
-        set probes [lmap source [dict keys $sources] {format i(%s) $source}]
+        set sources [char::state_sources [dict create D $data GATE $gate] $vdd]
         lassign [char::session::point $session [trial $description $vdd 0.01 0.01 $sequence] \
-            [list op "print [join $probes] v(Q)"]] session outcome
+            [list op "print [join [char::source_probes $sources]] v(Q)"]] session outcome
         set values [char::session::values [dict get $outcome lines]]
         if {[dict get $outcome status] ne "ok" || ![dict exists $values v(q)]} {
             error "$cell: the operating point of $state was not found: [join [dict get $outcome errors] {; }]"
@@ -269,14 +263,7 @@ proc char::latch::operating_points {sessionName description vdd} {
         if {[level [dict get $values v(q)] $vdd] ne $stored} {
             error "$cell: the operating point of $state holds Q at [dict get $values v(q)] V"
         }
-        set power 0.0
-        dict for {source volts} $sources {
-            if {![dict exists $values i($source)]} {
-                error "$cell: the leakage of $state was not measured"
-            }
-            set power [expr {$power - $volts * [dict get $values i($source)]}]
-        }
-        dict set result $state [dict create leakage [expr {abs($power) * 1e9}] supply [dict get $values i(vpwr)]]
+        dict set result $state [char::static_figures $sources $values "$cell: the leakage of $state was not measured"]
     }
     return $result
 }

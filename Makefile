@@ -30,7 +30,7 @@ CELL_NAMES := $(addprefix hcg_,$(CELLS))
 # library's views stay exactly the listed cells
 DRIVE_NAMES := $(addprefix hcg_,$(DRIVES) tap_1)
 
-.PHONY: all cells views check test marker signoff drives drives-built picture characterise venv clean
+.PHONY: all cells views check test marker signoff drives drives-built picture characterise profile-characterise venv clean
 .DELETE_ON_ERROR:
 
 all: cells $(BUILD)/lef/hcg15t_site.lef characterise
@@ -83,19 +83,31 @@ views: all
 # ngspice session) for each cell and corner, then one Liberty for each corner
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
 LOGIC_CELLS := $(filter-out hcg_tap_1,$(CELL_NAMES))
-CHARACTERISER := $(wildcard characterise/*.tcl) signoff/hcg.limits.toml
+CHARACTERISER := $(filter-out characterise/profile.tcl,$(wildcard characterise/*.tcl)) signoff/hcg.limits.toml
 EXTRACTED := $(foreach c,$(LOGIC_CELLS),$(BUILD)/extracted/$(c).spice)
 LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/hcg15t__$(corner).lib)
 
 VERILOG := $(foreach c,$(LOGIC_CELLS) hcg_tap_1,$(BUILD)/verilog/$(c).v)
 DATASHEETS := $(foreach c,$(LOGIC_CELLS),$(BUILD)/datasheets/$(c).md)
 
-# the latch's jobs take longest, so make starts them first
+# The latch's job at each corner runs as parts, each a process with its own
+# run folder, merged into one result. make starts the jobs longest first,
+# so that the short ones fill the cores at the end.
+LATCH_PARTS := arcs rise fall
 LATCH_RESULTS := $(foreach corner,$(CORNERS),$(BUILD)/char/$(corner)/hcg_dlxtp_1.tcl)
+latch_part = $(BUILD)/char/$(1)/hcg_dlxtp_1.$(2)/part.tcl
+logic_job = $(BUILD)/char/$(1)/$(2).tcl
+JOBS_BY_LENGTH := \
+  $(foreach corner,$(CORNERS),$(call latch_part,$(corner),arcs)) \
+  $(foreach corner,$(CORNERS),$(call latch_part,$(corner),fall) $(call latch_part,$(corner),rise)) \
+  $(foreach corner,$(CORNERS),$(call logic_job,$(corner),hcg_maj3_4) $(call logic_job,$(corner),hcg_maj3_1)) \
+  $(foreach corner,$(CORNERS),$(call logic_job,$(corner),hcg_buf_8) $(call logic_job,$(corner),hcg_inv_1))
 
-characterise: $(LATCH_RESULTS) $(LIBERTY) $(VERILOG) $(DATASHEETS)
+characterise: $(JOBS_BY_LENGTH) $(LATCH_RESULTS) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 
-.SECONDARY: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(BUILD)/char/$(corner)/$(c).tcl))
+# every result is kept, as is each part of the latch's
+.SECONDARY: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(call logic_job,$(corner),$(c))))
+.NOTINTERMEDIATE: $(foreach corner,$(CORNERS),$(foreach part,$(LATCH_PARTS),$(call latch_part,$(corner),$(part))))
 
 $(BUILD)/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 	signoff extract signoff/hcg.toml $(LOGIC_CELLS) --out $(BUILD)/extract > /dev/null
@@ -103,8 +115,14 @@ $(BUILD)/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 
 $(EXTRACTED): $(BUILD)/extracted/stamp
 
-$(BUILD)/char/%/hcg_dlxtp_1.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
-	tclsh characterise/latch.tcl hcg_dlxtp_1 $* $(BUILD)/extracted/hcg_dlxtp_1.spice $@
+$(BUILD)/char/%/hcg_dlxtp_1.tcl: $(foreach part,$(LATCH_PARTS),$(BUILD)/char/%/hcg_dlxtp_1.$(part)/part.tcl)
+	tclsh characterise/latch.tcl merge $@ $^
+
+define latch_part_rule
+$(BUILD)/char/%/hcg_dlxtp_1.$(1)/part.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
+	tclsh characterise/latch.tcl hcg_dlxtp_1 $$* $(BUILD)/extracted/hcg_dlxtp_1.spice $$@ $(1)
+endef
+$(foreach part,$(LATCH_PARTS),$(eval $(call latch_part_rule,$(part))))
 
 $(BUILD)/char/%.tcl: $(CHARACTERISER) $(BUILD)/extracted/stamp
 	tclsh characterise/job.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $(BUILD)/extracted/$(notdir $*).spice $@
@@ -120,6 +138,29 @@ $(BUILD)/verilog/%.v: $(BUILD)/lib/hcg15t__tt_025C_1v80.lib characterise/views.t
 $(BUILD)/datasheets/%.md: $(BUILD)/lib/hcg15t__tt_025C_1v80.lib $(BUILD)/lib/hcg15t__ss_100C_1v60.lib characterise/views.tcl
 	@mkdir -p $(BUILD)/datasheets
 	tclsh characterise/views.tcl datasheet $* $(word 1,$^) $(word 2,$^) $@
+
+# The characterisation's profile: one latch job and one MAJ3 job at tt, each
+# in one process, on the library's extraction and on an RC extraction
+# (signoff/hcg_rc.toml), then the RC runs' figures against the C runs'. A
+# benchmark for doc/budget.rst, run by hand; no test times it.
+PROFILE := $(BUILD)/profile/now
+PROFILE_CELLS := hcg_dlxtp_1 hcg_maj3_1
+profile_kind = $(if $(filter hcg_dlxtp_1,$(1)),latch,cell)
+
+profile-characterise: $(foreach x,c rc,$(foreach c,$(PROFILE_CELLS),$(PROFILE)/$(x)/$(c)/result.tcl))
+	@for x in c rc; do for c in $(PROFILE_CELLS); do echo; cat $(PROFILE)/$$x/$$c/result.profile; done; done
+	@for c in $(PROFILE_CELLS); do echo; echo "$$c at tt, the RC extraction's figures less the C extraction's"; \
+	  tclsh characterise/profile.tcl compare $(PROFILE)/c/$$c/result.tcl $(PROFILE)/rc/$$c/result.tcl || exit 1; done
+
+$(PROFILE)/rc/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag) signoff/hcg_rc.toml
+	signoff extract signoff/hcg_rc.toml $(PROFILE_CELLS) --out $(PROFILE)/rc/extract --to $(PROFILE)/rc/extracted > /dev/null
+	@touch $@
+
+$(PROFILE)/c/%/result.tcl: $(CHARACTERISER) characterise/profile.tcl $(BUILD)/extracted/stamp
+	tclsh characterise/profile.tcl $(call profile_kind,$*) $* tt_025C_1v80 $(BUILD)/extracted/$*.spice $@ > /dev/null
+
+$(PROFILE)/rc/%/result.tcl: $(CHARACTERISER) characterise/profile.tcl $(PROFILE)/rc/extracted/stamp
+	tclsh characterise/profile.tcl $(call profile_kind,$*) $* tt_025C_1v80 $(PROFILE)/rc/extracted/$*.spice $@ > /dev/null
 
 venv: $(VENV)/ready
 

@@ -87,15 +87,21 @@ proc char::describe {cell {topology ""}} {
     return [description $cell $inputs [lindex $outputs 0] $function $drive]
 }
 
-# The text of the cell's extracted netlist
-proc char::netlist_text {netlist cell} {
-    if {![file readable $netlist]} {
-        error "$cell: no extracted netlist at $netlist"
+# The text of a file written by an earlier step; missing names what is
+# missing when it cannot be read
+proc char::read_text {path missing} {
+    if {![file readable $path]} {
+        error "$missing at $path"
     }
-    set handle [open $netlist r]
+    set handle [open $path r]
     set text [read $handle]
     close $handle
     return $text
+}
+
+# The text of the cell's extracted netlist
+proc char::netlist_text {netlist cell} {
+    return [read_text $netlist "$cell: no extracted netlist"]
 }
 
 # Port order of the extracted subcircuit

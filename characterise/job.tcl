@@ -128,7 +128,7 @@ proc char::transient {sessionName label parameters stop commands {step 1}} {
     upvar 1 $sessionName session
     foreach scale {1.0 0.9 1.1} {
         set largest [format %.3f [expr {$step * $scale}]]
-        set all [concat [list "tran ${largest}p [format %.4f $stop]n 0 ${largest}p"] $commands]
+        set all [concat [list "tran ${largest}p [options::grid $stop]n 0 ${largest}p"] $commands]
         lassign [session::point $session $parameters $all] session outcome
         if {[dict get $outcome status] eq "ok" || ![string match -nocase "*timestep too small*" [join [dict get $outcome lines]]]} {
             break
@@ -141,14 +141,14 @@ proc char::transient {sessionName label parameters stop commands {step 1}} {
 }
 
 # First settle times of a point's two windows, in ns after each input ramp:
-# the estimate of the options, or 1.25 times the longest that the
+# the estimate of the options, or settle_neighbour times the longest that the
 # neighbouring points needed, whichever is longer
 proc char::settle_guess {load drive needed} {
     set guesses {}
     foreach edge {0 1} {
         set guess [options::settle $load $drive]
         foreach need $needed {
-            set guess [expr {max($guess, 1.25 * [lindex $need $edge] + 0.1)}]
+            set guess [expr {max($guess, $options::settle_neighbour * [lindex $need $edge] + 0.1)}]
         }
         lappend guesses $guess
     }
@@ -212,8 +212,8 @@ proc char::settled_run {sessionName label layout measures output vdd rests rails
     upvar 1 $sessionName session
     while {1} {
         set shape [{*}$layout {*}$settles]
-        set windows [lmap time [dict get $shape windows] {format %.4f $time}]
-        set inputs [lmap time [dict get $shape inputs] {format %.4f $time}]
+        set windows [lmap time [dict get $shape windows] {options::grid $time}]
+        set inputs [lmap time [dict get $shape inputs] {options::grid $time}]
         set commands [concat [{*}$measures $windows $inputs] [window_checks $output $vdd $windows $rests $rails]]
         set values [transient session $label [dict get $shape parameters] [dict get $shape stop] $commands $options::largest_step_ps]
         if {$check ne ""} {
@@ -265,9 +265,9 @@ proc char::table {loads command} {
 # Edge times of a combinational point: the input rises at t1 and falls at
 # t2, each ramp followed by its settle time
 proc char::point_layout {parameters ramp settle_1 settle_2} {
-    set t1 [format %.4f $options::start_ns]
-    set t2 [format %.4f [expr {$t1 + $ramp + $settle_1}]]
-    set stop [format %.4f [expr {$t2 + $ramp + $settle_2}]]
+    set t1 [options::grid $options::start_ns]
+    set t2 [options::grid [expr {$t1 + $ramp + $settle_1}]]
+    set stop [options::grid [expr {$t2 + $ramp + $settle_2}]]
     dict set parameters t1 ${t1}n
     dict set parameters t2 ${t2}n
     return [dict create parameters $parameters stop $stop windows [list $t1 $t2 $t2 $stop] \
@@ -284,9 +284,9 @@ proc char::point {sessionName description arc vdd rests slew load {needed {}}} {
     set pin [dict get $arc pin]
     set ramp [options::ramp $slew]
     set drive [dict get $description drive]
-    # edge times on a 0.1 ps grid: a breakpoint such as 3.4225000000000003 ns
+    # edge times on the grid: a breakpoint such as 3.4225000000000003 ns
     # stops ngspice with "timestep too small"
-    set ramp [format %.4f $ramp]
+    set ramp [options::grid $ramp]
 
     set parameters [static_levels [dict get $arc side] $vdd]
     dict set parameters [string tolower $pin]_lo 0

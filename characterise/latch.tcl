@@ -1,17 +1,22 @@
 # The latch's job: arcs, D's own energy while GATE is low, constraints,
 # pulse width and leakage of a transparent-high latch (D, GATE, Q) at one
-# corner, in one ngspice session.
+# corner, in parts that run as separate processes and are merged into one
+# result.
 #
 # Every input is a piecewise-linear source with up to four edges whose times
 # and levels are deck parameters, so that write, hold and pulse sequences all
 # run in the session that loaded the models once. So is the value stored at
 # the start, which a .nodeset on the storage nets sets, because with GATE
-# low the latch has two operating points. A constraint is found by
-# bisection, and a trial passes only if the right value is still stored 2 ns
-# after GATE closes and, where Q is to move, Q arrives within 10 % of its
-# unconstrained delay.
+# low the latch has two operating points. Setup and hold of one D edge share
+# their trials: a trial writes the new value only if D moves before a write
+# boundary, hold is that boundary and setup lies on its writing side, where
+# Q's arrival is a continuous measure to interpolate on. Every boundary is
+# still a pair of trials, one passing and one failing, 0.5 ps apart. A trial
+# passes only if the right value is still stored 2 ns after GATE closes and,
+# where Q is to move, Q arrives within 10 % of its unconstrained delay.
 #
-#   tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT
+#   tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT [PART]
+#   tclsh characterise/latch.tcl merge RESULT PART_RESULT...
 
 source [file join [file dirname [file normalize [info script]]] job.tcl]
 
@@ -24,9 +29,14 @@ namespace eval char::latch {
     # last value found
     variable resolution 0.0005
     variable reach 1.0
-    variable near 0.1
-    # trials only decide pass or fail, so they take a coarser step
+    variable near 0.25
+    # half-widths of a first bracket around a predicted boundary: from both
+    # neighbours on the grid, from two in a line, and from one
+    variable widths {0.002 0.032 0.064}
+    # trials only decide pass or fail, so they take a coarser step, and the
+    # earlier of D's and GATE's ramps starts this long into the run
     variable trial_step_ps 2
+    variable lead_ns 0.1
     # a stored value is read this long after GATE closes
     variable hold_ns 2.0
     variable arrival_margin 0.10
@@ -34,6 +44,15 @@ namespace eval char::latch {
     variable storage {n0 1 n1 0 n2 1 n3 0}
     # the kit's six leakage states, as D GATE Q
     variable states {1 1 1 0 1 0 1 0 1 1 0 0 0 0 1 0 0 0}
+    # the parts of a job, each a process of its own: the arcs with D's own
+    # energy and the leakage, and the setup and hold of each D edge, where
+    # the falling edge's part also takes the least GATE pulse, so that the
+    # two take about as long
+    variable parts {arcs rise fall}
+}
+
+proc char::latch::ns {time} {
+    return [char::options::grid $time]n
 }
 
 proc char::latch::write_deck {path description corner netlist {storage {}}} {
@@ -99,18 +118,17 @@ proc char::latch::nodesets {netlist cell storage} {
 proc char::latch::waveform {pin slew start changes vdd} {
     variable edges
     set name [string tolower $pin]
-    set ramp [format %.4f [char::options::ramp $slew]]
-    set parameters [dict create ${name}_ramp ${ramp}n ${name}_l0 [expr {$start * $vdd}]]
+    set parameters [dict create ${name}_ramp [ns [char::options::ramp $slew]] ${name}_l0 [expr {$start * $vdd}]]
     set level $start
     set index 1
     foreach edge $changes {
         lassign $edge time level
-        dict set parameters ${name}_t$index [format %.4fn $time]
+        dict set parameters ${name}_t$index [ns $time]
         dict set parameters ${name}_l$index [expr {$level * $vdd}]
         incr index
     }
     for {} {$index <= $edges} {incr index} {
-        dict set parameters ${name}_t$index [format %.4fn [expr {1000 + $index}]]
+        dict set parameters ${name}_t$index [ns [expr {1000 + $index}]]
         dict set parameters ${name}_l$index [expr {$level * $vdd}]
     }
     return $parameters
@@ -142,56 +160,83 @@ proc char::latch::level {value vdd} {
     return ""
 }
 
-# Setup or hold of D against GATE falling, for D moving to value. The trial
-# opens GATE with D at the old value, lets it settle, then moves D at the
-# offset before (setup) or after (hold) GATE's falling midpoint.
-proc char::latch::constraint_trial {sessionName description vdd kind value gate_slew data_slew reference load offset} {
+# One trial of a D edge against GATE's fall: D moves to value with its
+# midpoint u ns after GATE's falling midpoint (before it where u < 0). The
+# earlier of the two ramps starts lead_ns into the run. Returns the level
+# stored 2 ns after GATE's midpoint (1, 0, or "" between the rails), whether
+# Q had passed 50 % towards value at the arrival limit (1.1 times the
+# unconstrained delay after D's midpoint), and Q's first crossing of 50 %
+# towards value in ns after D's midpoint, or "" if it has none.
+proc char::latch::edge_trial {sessionName description vdd value gate_slew data_slew reference load u} {
     upvar 1 $sessionName session
     variable hold_ns
     variable arrival_margin
+    variable trial_step_ps
+    variable lead_ns
     set old [expr {1 - $value}]
-    set close [expr {1.2 + [char::options::ramp $data_slew] + [char::options::ramp $gate_slew]}]
-    set close_start [start_for $close $gate_slew]
-    if {$kind eq "setup"} {
-        set move [expr {$close - $offset}]
-    } else {
-        set move [expr {$close + $offset}]
-    }
-    set sequence [dict create gate_start 1 gate_edges [list [list $close_start 0]] \
+    set close [expr {$lead_ns + max([char::options::ramp $gate_slew], [char::options::ramp $data_slew] - 2.0 * $u) / 2.0}]
+    set move [expr {$close + $u}]
+    set sequence [dict create gate_start 1 gate_edges [list [list [start_for $close $gate_slew] 0]] \
         data_start $old data_edges [list [list [start_for $move $data_slew] $value]]]
     set parameters [trial $description $vdd $gate_slew $data_slew $sequence]
     dict set parameters cload ${load}p
-    # only samples of Q, since a measure that finds no edge would fail the run
     set read [expr {$close + $hold_ns}]
     set late [expr {$move + (1 + $arrival_margin) * $reference}]
-    set stop [expr {max($read, $late, $move + [char::options::ramp $data_slew]) + 0.1}]
-    set commands [list "meas tran stored find v(Q) at=[format %.4f $read]n" \
-        "meas tran arrival find v(Q) at=[format %.4f $late]n"]
-    variable trial_step_ps
+    set stop [expr {max($read, $late) + 0.05}]
+    # a measure that finds no crossing fails the session, so a step at the
+    # very end gives Q one in every run; a crossing within two steps of it
+    # is that step's
+    set forced [expr {$stop - 0.01}]
+    set half [expr {$vdd / 2.0}]
+    set sign [expr {$value ? "+" : "-"}]
+    set direction [expr {$value ? "rise" : "fall"}]
+    set commands [list "meas tran stored find v(Q) at=[ns $read]" \
+        "meas tran arrival find v(Q) at=[ns $late]" \
+        "let towards = v(Q) $sign 2 * $vdd * (time ge [ns $forced])" \
+        "meas tran crossing when towards=$half $direction=1"]
     set values [char::transient session "setup and hold trial" $parameters $stop $commands $trial_step_ps]
-    set expected [expr {$kind eq "setup" ? $value : $old}]
-    if {[level [dict get $values stored] $vdd] ne $expected} {
-        return 0
+    foreach name {stored arrival crossing} {
+        if {![dict exists $values $name]} {
+            error "[dict get $description cell]: $name was not measured in the trial at u = [format %.5f $u] ns"
+        }
     }
-    # where Q is to move, it must have passed 50 % by then
-    if {$kind eq "setup"} {
-        set moved [expr {$value ? [dict get $values arrival] > $vdd / 2 : [dict get $values arrival] < $vdd / 2}]
-        return $moved
+    set arrival [dict get $values arrival]
+    set crossing [expr {[dict get $values crossing] * 1e9}]
+    return [dict create stored [level [dict get $values stored] $vdd] \
+        arrived [expr {$value ? $arrival > $half : $arrival < $half}] \
+        crossing [expr {$crossing < $forced - 0.002 * $trial_step_ps ? $crossing - $move : ""}]]
+}
+
+# Setup or hold of one trial: the old value kept (hold), or the new one
+# stored and arrived in time (setup)
+proc char::latch::verdict {kind value outcome} {
+    if {$kind eq "hold"} {
+        return [expr {[dict get $outcome stored] eq 1 - $value}]
     }
-    return 1
+    return [expr {[dict get $outcome stored] eq $value && [dict get $outcome arrived]}]
+}
+
+# Setup or hold of D against GATE falling at one offset, as the Liberty
+# defines them: setup offset x moves D x ns before GATE's midpoint, hold
+# offset y moves it y ns after
+proc char::latch::constraint_trial {sessionName description vdd kind value gate_slew data_slew reference load offset} {
+    upvar 1 $sessionName session
+    set u [expr {$kind eq "setup" ? -$offset : $offset}]
+    return [verdict $kind $value [edge_trial session $description $vdd $value $gate_slew $data_slew $reference $load $u]]
 }
 
 # Least passing offset by bisection, from a bracket that must hold one
-# failing and one passing end
-proc char::latch::search {label lowest highest test} {
+# failing and one passing end; a lower end already known to fail is not
+# tried again
+proc char::latch::search {label lowest highest test {low_fails 0}} {
     variable resolution
     set passes_high [uplevel 1 [list {*}$test $highest]]
-    set passes_low [uplevel 1 [list {*}$test $lowest]]
+    set passes_low [expr {$low_fails ? 0 : [uplevel 1 [list {*}$test $lowest]]}]
     if {!$passes_high} {
-        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no pass (fails at [format %.4f $highest] ns)"
+        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no pass (fails at [format %.5f $highest] ns)"
     }
     if {$passes_low} {
-        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no fail (passes at [format %.4f $lowest] ns)"
+        return -code error -errorcode {HCG BRACKET} "$label: the bracket holds no fail (passes at [format %.5f $lowest] ns)"
     }
     while {$highest - $lowest > $resolution} {
         set middle [expr {($lowest + $highest) / 2.0}]
@@ -204,17 +249,207 @@ proc char::latch::search {label lowest highest test} {
     return $highest
 }
 
-# Unconstrained D to Q delay with GATE open, for the arrival test
+# Hold and setup of one D edge from shared trials. test, a command prefix
+# run in the caller's frame, takes u (D's midpoint less GATE's, in ns) and
+# returns an outcome of edge_trial; target is the arrival limit, in ns
+# after D's midpoint. The write boundary is bracketed around guess, width
+# ns on each side, widening outward, within limit of zero, and setup_guess,
+# if given, is the u of the first setup trial below it. Returns the
+# hold (least u that keeps the old value) and the setup (least -u whose
+# new value is stored in time), each the passing end of a pass and fail
+# pair at most resolution apart, and the number of trials.
+proc char::latch::edge_search {label value test guess width limit target {setup_guess ""}} {
+    variable resolution
+    # a bracket counts as closed within a rounding error of the resolution
+    set closed [expr {$resolution * (1 + 1e-9)}]
+    set trials [dict create]
+
+    # the write boundary, with the old value kept above it
+    set low [expr {max(-$limit, $guess - $width)}]
+    set high [expr {min($limit, $guess + $width)}]
+    foreach u [list $low $high] {
+        dict set trials $u [checked $label [uplevel 1 [list {*}$test $u]]]
+    }
+    while {[verdict hold $value [dict get $trials $low]]} {
+        if {$low <= -$limit} {
+            return -code error -errorcode {HCG BRACKET} "$label: the old value is kept at every offset down to [format %.5f $low] ns"
+        }
+        set width [expr {2 * $width}]
+        set high $low
+        set low [expr {max(-$limit, $high - $width)}]
+        dict set trials $low [checked $label [uplevel 1 [list {*}$test $low]]]
+    }
+    while {![verdict hold $value [dict get $trials $high]]} {
+        if {$high >= $limit} {
+            return -code error -errorcode {HCG BRACKET} "$label: the old value is lost at every offset up to [format %.5f $high] ns"
+        }
+        set width [expr {2 * $width}]
+        set low $high
+        set high [expr {min($limit, $low + $width)}]
+        dict set trials $high [checked $label [uplevel 1 [list {*}$test $high]]]
+    }
+    while {$high - $low > $closed} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set trials $middle [checked $label [uplevel 1 [list {*}$test $middle]]]
+        if {[verdict hold $value [dict get $trials $middle]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set hold $high
+    set boundary [expr {($low + $high) / 2.0}]
+
+    # setup, below the boundary: the greatest u that passes, with a fail
+    # at most resolution above it. Until a trial passes, trials step down
+    # from the lowest; then regula falsi on Q's arrival against ln(boundary
+    # - u), where the write's slowing near the boundary is close to a line,
+    # narrows the bracket, and once its estimates settle two trials
+    # straddle the last one.
+    set kept ""
+    set scale [dict create pass 1.0 fail 1.0]
+    set estimate ""
+    while {1} {
+        lassign [setup_bracket $value $trials] passing failing
+        if {$passing ne "" && $failing - $passing <= $closed} {
+            break
+        }
+        if {$passing eq ""} {
+            set lowest [tcl::mathfunc::min {*}[dict keys $trials]]
+            set floor [expr {$lowest - 4.0 * max($width, $boundary - $lowest)}]
+            set root [arrival_root $trials $boundary $target]
+            if {$setup_guess ne "" && $setup_guess < $lowest} {
+                set next [expr {max(-$limit, $setup_guess - $resolution)}]
+                set setup_guess ""
+            } elseif {$root ne "" && $root < $lowest - $resolution} {
+                # a little beyond the root, to land on the passing side
+                set next [expr {max($floor, $root - max($resolution, 0.25 * ($lowest - $root)))}]
+            } else {
+                set next [expr {$lowest - max($width, $boundary - $lowest)}]
+            }
+            if {$next <= -$limit} {
+                return -code error -errorcode {HCG BRACKET} "$label: no setup passes down to [format %.5f $next] ns"
+            }
+            dict set trials $next [checked $label [uplevel 1 [list {*}$test $next]]]
+            continue
+        }
+        set late [dict get $trials $failing crossing]
+        set early [dict get $trials $passing crossing]
+        if {$late eq "" || $early eq "" || $late <= $early} {
+            set next [expr {($passing + $failing) / 2.0}]
+            set estimate ""
+        } else {
+            set x_pass [expr {log($boundary - $passing)}]
+            set x_fail [expr {log($boundary - $failing)}]
+            set f_pass [expr {($early - $target) * [dict get $scale pass]}]
+            set f_fail [expr {($late - $target) * [dict get $scale fail]}]
+            set x [expr {$f_fail == $f_pass ? ($x_pass + $x_fail) / 2.0 : $x_pass - $f_pass * ($x_fail - $x_pass) / ($f_fail - $f_pass)}]
+            set root [expr {$boundary - exp($x)}]
+            set settled [expr {$estimate ne "" && abs($root - $estimate) < $resolution / 4.0}]
+            set estimate $root
+            if {$settled && $failing - $passing > 2 * $resolution} {
+                foreach next [list [expr {$root - $resolution / 2.0}] [expr {$root + $resolution / 2.0}]] {
+                    if {$next > $passing && $next < $failing && ![dict exists $trials $next]} {
+                        dict set trials $next [checked $label [uplevel 1 [list {*}$test $next]]]
+                    }
+                }
+                continue
+            }
+            set margin [expr {min($resolution / 2.0, ($failing - $passing) / 4.0)}]
+            set next [expr {min($failing - $margin, max($passing + $margin, $root))}]
+        }
+        dict set trials $next [checked $label [uplevel 1 [list {*}$test $next]]]
+        # Illinois: an end kept twice in a row weighs half as much
+        set side [expr {[verdict setup $value [dict get $trials $next]] ? "pass" : "fail"}]
+        set other [expr {$side eq "pass" ? "fail" : "pass"}]
+        dict set scale $side 1.0
+        if {$kept eq $other} {
+            dict set scale $other [expr {[dict get $scale $other] / 2.0}]
+        }
+        set kept $other
+    }
+    return [list $hold [expr {-$passing}] [dict size $trials]]
+}
+
+# An outcome of a trial as edge_trial gives it; any other fails the search
+proc char::latch::checked {label outcome} {
+    if {[catch {dict size $outcome}] || [lsort [dict keys $outcome]] ne {arrived crossing stored}
+        || [dict get $outcome stored] ni {0 1 ""} || [dict get $outcome arrived] ni {0 1}
+        || ([dict get $outcome crossing] ne "" && ![string is double -strict [dict get $outcome crossing]])} {
+        error "$label: a trial gave no stored value, arrival and crossing: $outcome"
+    }
+    return $outcome
+}
+
+# The setup bracket of a set of trials, in u: the greatest passing u, or ""
+# if none passes, and the least failing u above it
+proc char::latch::setup_bracket {value trials} {
+    set passing ""
+    foreach u [lsort -real [dict keys $trials]] {
+        if {[verdict setup $value [dict get $trials $u]]} {
+            set passing $u
+        }
+    }
+    set failing ""
+    foreach u [lsort -real -decreasing [dict keys $trials]] {
+        if {($passing eq "" || $u > $passing) && ![verdict setup $value [dict get $trials $u]]} {
+            set failing $u
+        }
+    }
+    return [list $passing $failing]
+}
+
+# Where Q's arrival d (ns after D) reaches target, on the line through
+# (ln(boundary - u), d) of the two writing trials whose arrivals lie
+# nearest it, preferring one on each side; "" without two such trials
+proc char::latch::arrival_root {trials boundary target} {
+    set points {}
+    dict for {u outcome} $trials {
+        set crossing [dict get $outcome crossing]
+        if {$crossing ne "" && $u < $boundary} {
+            lappend points [list $u $crossing [expr {abs($crossing - $target)}]]
+        }
+    }
+    if {[llength $points] < 2} {
+        return ""
+    }
+    set early [lsort -real -index 2 [lmap point $points {expr {[lindex $point 1] <= $target ? $point : [continue]}}]]
+    set late [lsort -real -index 2 [lmap point $points {expr {[lindex $point 1] > $target ? $point : [continue]}}]]
+    if {[llength $early] && [llength $late]} {
+        set pair [list [lindex $early 0] [lindex $late 0]]
+    } else {
+        set pair [lrange [lsort -real -index 2 $points] 0 1]
+    }
+    lassign $pair first second
+    lassign $first u1 d1
+    lassign $second u2 d2
+    if {$d1 == $d2} {
+        return ""
+    }
+    set x1 [expr {log($boundary - $u1)}]
+    set x2 [expr {log($boundary - $u2)}]
+    set x [expr {$x1 + ($target - $d1) * ($x2 - $x1) / ($d2 - $d1)}]
+    # far outside the trials' own range the line means little
+    if {$x > 5.0} {
+        return ""
+    }
+    return [expr {$boundary - exp($x)}]
+}
+
+# Unconstrained D to Q delay with GATE open, for the arrival test, at the
+# trials' own step
 proc char::latch::transparent_delay {sessionName description vdd value data_slew load} {
     upvar 1 $sessionName session
+    variable trial_step_ps
+    variable lead_ns
     set sequence [dict create gate_start 1 gate_edges {} data_start [expr {1 - $value}] \
-        data_edges [list [list 1.0 $value]]]
+        data_edges [list [list $lead_ns $value]]]
     set parameters [trial $description $vdd 0.01 $data_slew $sequence]
     dict set parameters cload ${load}p
     set half [expr {$vdd / 2}]
     set direction [expr {$value ? "rise" : "fall"}]
-    set values [char::transient session "transparent delay" $parameters [expr {4.0 + 2 * [char::options::ramp $data_slew]}] \
-        [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"]]
+    set values [char::transient session "transparent delay" $parameters [expr {$lead_ns + 3.0 + 2 * [char::options::ramp $data_slew]}] \
+        [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"] $trial_step_ps]
     if {![dict exists $values delay]} {
         error "[dict get $description cell]: no transparent delay measured"
     }
@@ -226,18 +461,21 @@ proc char::latch::transparent_delay {sessionName description vdd value data_slew
 proc char::latch::pulse_trial {sessionName description vdd value gate_slew width} {
     upvar 1 $sessionName session
     variable hold_ns
-    # store the old value, close, move D, then pulse GATE
+    variable lead_ns
+    # store the old value, close, move D, then pulse GATE once D's own
+    # stage has long settled
     set ramp [char::options::ramp $gate_slew]
-    set first_close [expr {0.5 + $ramp}]
-    set open [expr {$first_close + 1.0 + $ramp}]
+    set first_close [expr {$lead_ns + $ramp / 2.0}]
+    set move [expr {$first_close + $ramp / 2.0 + 0.05}]
+    set open [expr {$move + 0.5 + $ramp / 2.0}]
     set close [expr {$open + $width}]
     set sequence [dict create gate_start 1 \
         gate_edges [list [list [start_for $first_close $gate_slew] 0] [list [start_for $open $gate_slew] 1] [list [start_for $close $gate_slew] 0]] \
-        data_start [expr {1 - $value}] data_edges [list [list [expr {$first_close + 0.5}] $value]]]
+        data_start [expr {1 - $value}] data_edges [list [list $move $value]]]
     set parameters [trial $description $vdd $gate_slew 0.01 $sequence]
     set read [expr {$close + $hold_ns}]
     variable trial_step_ps
-    set values [char::transient session "pulse trial" $parameters [expr {$read + 0.1}] [list "meas tran stored find v(Q) at=[format %.4f $read]n"] $trial_step_ps]
+    set values [char::transient session "pulse trial" $parameters [expr {$read + 0.05}] [list "meas tran stored find v(Q) at=[ns $read]"] $trial_step_ps]
     return [expr {[level [dict get $values stored] $vdd] eq $value}]
 }
 
@@ -394,11 +632,157 @@ proc char::latch::holds {label vdd stored values} {
     }
 }
 
-proc char::latch::job {cell corner_name netlist result_path} {
-    variable storage
+# A first guess at the write boundary of grid point (row, column), from the
+# boundaries found before it row by row, and the half-width of its bracket;
+# none for the first point
+proc char::latch::predict {found row column} {
+    variable widths
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    set at [list apply {{found count row column} {lindex $found [expr {$row * $count + $column}]}} $found $count]
+    lassign $widths both line one
+    if {$row > 0 && $column > 0} {
+        return [list [expr {[{*}$at $row [expr {$column - 1}]] + [{*}$at [expr {$row - 1}] $column] - [{*}$at [expr {$row - 1}] [expr {$column - 1}]]}] $both]
+    }
+    if {$column >= 2} {
+        return [list [expr {2 * [{*}$at 0 [expr {$column - 1}]] - [{*}$at 0 [expr {$column - 2}]]}] $line]
+    }
+    if {$row >= 2} {
+        # GATE's ramp moves the boundary about in proportion to its length
+        lassign [lrange $constraint_slews [expr {$row - 2}] $row] first second third
+        set previous [{*}$at [expr {$row - 1}] 0]
+        return [list [expr {$previous + ($previous - [{*}$at [expr {$row - 2}] 0]) * ($third - $second) / ($second - $first)}] $line]
+    }
+    if {$row + $column == 1} {
+        return [list [{*}$at 0 0] $one]
+    }
+    return {}
+}
+
+# Setup and hold tables of D moving to value, GATE's slew by D's, at the
+# least load: a combined search at each point, and the number of trials
+proc char::latch::constraints {sessionName description vdd value} {
+    upvar 1 $sessionName session
+    variable constraint_slews
+    variable reach
+    variable arrival_margin
+    set cell [dict get $description cell]
+    set load [lindex $char::options::loads 0]
+    set references [dict create]
+    set setup {}
+    set hold {}
+    set count 0
+    set row 0
+    foreach gate_slew $constraint_slews {
+        set column 0
+        foreach data_slew $constraint_slews {
+            if {![dict exists $references $data_slew]} {
+                dict set references $data_slew [transparent_delay session $description $vdd $value $data_slew $load]
+            }
+            set reference [dict get $references $data_slew]
+            set limit [expr {$reach + [char::options::ramp $gate_slew] + [char::options::ramp $data_slew]}]
+            lassign [predict $hold $row $column] guess width
+            if {$guess eq ""} {
+                set guess 0.0
+                set width $limit
+            }
+            set setup_guess [lindex [predict [lmap found $setup {expr {-$found}}] $row $column] 0]
+            set label "$cell setup and hold of D [expr {$value ? {rising} : {falling}}] at GATE slew $gate_slew ns and D slew $data_slew ns"
+            set test [list edge_trial session $description $vdd $value $gate_slew $data_slew $reference $load]
+            lassign [edge_search $label $value $test $guess $width $limit [expr {(1 + $arrival_margin) * $reference}] $setup_guess] \
+                found_hold found_setup trials
+            lappend hold $found_hold
+            lappend setup $found_setup
+            incr count $trials
+            incr column
+        }
+        incr row
+    }
+    return [list $setup $hold $count]
+}
+
+# Least GATE pulse at each constraint slew, the wider of writing a 1 and a 0
+proc char::latch::pulse_widths {sessionName description vdd} {
+    upvar 1 $sessionName session
     variable constraint_slews
     variable reach
     variable near
+    set widths {}
+    foreach gate_slew $constraint_slews {
+        set ramp [char::options::ramp $gate_slew]
+        set widest 0.0
+        foreach value {1 0} {
+            set label "[dict get $description cell] GATE pulse at slew $gate_slew ns"
+            set test [list pulse_trial session $description $vdd $value $gate_slew]
+            if {[pulse_trial session $description $vdd $value $gate_slew $ramp]} {
+                set width $ramp
+            } else {
+                # a narrow bracket first, then the whole reach
+                try {
+                    set width [search $label $ramp [expr {$ramp + $near}] $test 1]
+                } trap {HCG BRACKET} {} {
+                    set width [search $label [expr {$ramp + $near}] [expr {$ramp + $reach}] $test 1]
+                }
+            }
+            set widest [expr {max($widest, $width)}]
+        }
+        lappend widths $widest
+    }
+    return $widths
+}
+
+# The figures of one part of a job, as pairs of a path in the result and
+# its value
+proc char::latch::part {name sessionName description vdd} {
+    upvar 1 $sessionName session
+    variable parts
+    set loads $char::options::loads
+    switch -- $name {
+        arcs {
+            set operating [operating_points session $description $vdd]
+            set rests [rests $operating {{D 0 GATE 1 Q 0} {D 1 GATE 1 Q 1}}]
+            set entries [list leakage [dict map {state figures} $operating {dict get $figures leakage}]]
+            foreach pin {D GATE} procedure {data_point gate_point} {
+                lappend entries [list arcs $pin] [char::table $loads [list $procedure session $description $vdd $rests]]
+            }
+            foreach stored {0 1} {
+                lappend entries [list opaque $stored] [char::table [lrange $loads 0 0] [list opaque_point session $description $vdd $operating $stored]]
+            }
+            return $entries
+        }
+        rise - fall {
+            set value [expr {$name eq "rise"}]
+            lassign [constraints session $description $vdd $value] setup hold
+            set entries [list [list constraints setup $value] $setup [list constraints hold $value] $hold]
+            if {$name eq "fall"} {
+                lappend entries pulse [pulse_widths session $description $vdd]
+            }
+            return $entries
+        }
+    }
+    error "[dict get $description cell]: no part $name of a latch job (one of $parts)"
+}
+
+# The paths of a whole result, in the order it is written
+proc char::latch::result_paths {} {
+    return {leakage {arcs D} {arcs GATE} {opaque 0} {opaque 1} {constraints setup 1} {constraints setup 0} {constraints hold 1} {constraints hold 0} pulse}
+}
+
+# One job: the named parts (all of them by default) in one session. A whole
+# job writes its result; a job of some parts writes them beside the result's
+# header, for merge.
+proc char::latch::job {cell corner_name netlist result_path {names ""}} {
+    variable storage
+    variable constraint_slews
+    variable parts
+    if {$names eq ""} {
+        set names $parts
+    }
+    foreach name $names {
+        if {$name ni $parts} {
+            error "$cell: no part $name of a latch job (one of $parts)"
+        }
+    }
     set description [char::description $cell {D GATE} Q "D" 1]
     set corner [char::corners::find $corner_name]
     set vdd [dict get $corner vdd]
@@ -407,81 +791,85 @@ proc char::latch::job {cell corner_name netlist result_path} {
     set deck [file join $folder [file rootname [file tail $result_path]].sp]
     write_deck $deck $description $corner $netlist $storage
     set session [char::session::start $deck]
-    set loads $char::options::loads
-
-    set result [dict create cell $cell corner $corner kind latch description $description \
-        thresholds [list $char::options::delay_threshold $char::options::slew_low $char::options::slew_high] \
-        slews $char::options::slews loads $loads constraint_slews $constraint_slews]
-    set operating [operating_points session $description $vdd]
-    dict set result leakage [dict map {state figures} $operating {dict get $figures leakage}]
-    set rests [rests $operating {{D 0 GATE 1 Q 0} {D 1 GATE 1 Q 1}}]
-    foreach pin {D GATE} procedure {data_point gate_point} {
-        dict set result arcs $pin [char::table $loads [list $procedure session $description $vdd $rests]]
+    set entries {}
+    foreach name $names {
+        lappend entries {*}[part $name session $description $vdd]
     }
-    foreach stored {0 1} {
-        dict set result opaque $stored [char::table [lrange $loads 0 0] [list opaque_point session $description $vdd $operating $stored]]
-    }
-
-    # constraints at the least load, judged on the stored value; each search
-    # starts near the last value found and falls back to the full bracket
-    set load [lindex $loads 0]
-    foreach kind {setup hold} {
-        foreach value {1 0} {
-            set table {}
-            set last ""
-            foreach gate_slew $constraint_slews {
-                foreach data_slew $constraint_slews {
-                    set reference [transparent_delay session $description $vdd $value $data_slew $load]
-                    set label "$cell $kind of D [expr {$value ? {rising} : {falling}}] at GATE slew $gate_slew ns and D slew $data_slew ns"
-                    set test [list constraint_trial session $description $vdd $kind $value $gate_slew $data_slew $reference $load]
-                    set found ""
-                    if {$last ne ""} {
-                        # only a narrow bracket without both ends falls back;
-                        # any other error stops the job
-                        try {
-                            set found [search $label [expr {$last - $near}] [expr {$last + $near}] $test]
-                        } trap {HCG BRACKET} {} {}
-                    }
-                    if {$found eq ""} {
-                        set wide [expr {$reach + [char::options::ramp $gate_slew] + [char::options::ramp $data_slew]}]
-                        set found [search $label -$wide $wide $test]
-                    }
-                    lappend table $found
-                    set last $found
-                }
-            }
-            dict set result constraints $kind $value $table
-        }
-    }
-    set widths {}
-    foreach gate_slew $constraint_slews {
-        set ramp [char::options::ramp $gate_slew]
-        set widest 0.0
-        foreach value {1 0} {
-            if {[pulse_trial session $description $vdd $value $gate_slew $ramp]} {
-                set width $ramp
-            } else {
-                set width [search "$cell GATE pulse at slew $gate_slew ns" $ramp [expr {$ramp + $reach}] \
-                    [list pulse_trial session $description $vdd $value $gate_slew]]
-            }
-            set widest [expr {max($widest, $width)}]
-        }
-        lappend widths $widest
-    }
-    dict set result pulse $widths
     char::session::close_session $session
 
+    set header [dict create cell $cell corner $corner kind latch description $description \
+        thresholds [list $char::options::delay_threshold $char::options::slew_low $char::options::slew_high] \
+        slews $char::options::slews loads $char::options::loads constraint_slews $constraint_slews]
+    if {[lsort $names] eq [lsort $parts]} {
+        set output [assemble $header $entries]
+    } else {
+        set output [dict create header $header parts $names entries $entries]
+    }
+    set handle [open $result_path w]
+    puts $handle $output
+    close $handle
+}
+
+# A whole result from its header and the entries of every part; a path
+# missing or given twice fails
+proc char::latch::assemble {header entries} {
+    set found [dict create]
+    foreach {path value} $entries {
+        if {[dict exists $found $path]} {
+            error "[dict get $header cell]: $path is given twice"
+        }
+        dict set found $path $value
+    }
+    set result $header
+    foreach path [result_paths] {
+        if {![dict exists $found $path]} {
+            error "[dict get $header cell]: no part gives $path"
+        }
+        dict set result {*}$path [dict get $found $path]
+        dict unset found $path
+    }
+    if {[dict size $found]} {
+        error "[dict get $header cell]: no result holds [join [dict keys $found] {, }]"
+    }
+    return $result
+}
+
+# The result of a job from the files of its parts, which must share one
+# header
+proc char::latch::merge {result_path args} {
+    if {![llength $args]} {
+        error "no part to merge into $result_path"
+    }
+    set header ""
+    set entries {}
+    foreach path $args {
+        set part [char::read_text $path "no part result"]
+        if {[catch {dict get $part header} this] || [catch {dict get $part entries} more]} {
+            error "$path is no part of a latch job"
+        }
+        if {$header eq ""} {
+            set header $this
+        } elseif {$this ne $header} {
+            error "$path belongs to another cell, corner or grid than [lindex $args 0]"
+        }
+        lappend entries {*}$more
+    }
+    set result [assemble $header $entries]
     set handle [open $result_path w]
     puts $handle $result
     close $handle
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT"
+    if {[lindex $argv 0] eq "merge" && [llength $argv] >= 3} {
+        set command [list char::latch::merge {*}[lrange $argv 1 end]]
+    } elseif {[llength $argv] == 4 || [llength $argv] == 5} {
+        set command [list char::latch::job {*}$argv]
+    } else {
+        puts stderr "usage: tclsh characterise/latch.tcl CELL CORNER NETLIST RESULT \[PART\]\n       tclsh characterise/latch.tcl merge RESULT PART_RESULT..."
         exit 2
     }
-    if {[catch {char::latch::job {*}$argv} message]} {
+    if {[catch {{*}$command} message]} {
         puts stderr "characterise: $message"
         exit 1
     }

@@ -375,12 +375,7 @@ proc char::liberty::write {corner_name path results} {
     set corner [char::corners::find $corner_name]
     set cells {}
     foreach result_path $results {
-        if {![file readable $result_path]} {
-            error "no results at $result_path"
-        }
-        set handle [open $result_path r]
-        set result [read $handle]
-        close $handle
+        set result [char::read_text $result_path "no results"]
         if {[catch {dict get $result corner name} name] || $name ne $corner_name} {
             error "$result_path holds no results of corner $corner_name"
         }

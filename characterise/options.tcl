@@ -20,8 +20,10 @@ namespace eval char::options {
     # new state's operating point, for at least settle_guard_ns before the
     # window's end. The first settle time after a ramp is an estimate from
     # the load, long enough for the output to cross its thresholds, since a
-    # measure that finds no crossing fails the point. A window that has not
-    # closed is doubled, and past longest_settle_ns the point fails.
+    # measure that finds no crossing fails the point, or settle_neighbour
+    # times what the neighbouring points needed, whichever is longer. A
+    # window that has not closed is doubled, and past longest_settle_ns the
+    # point fails.
     # Floating nodes of a series stack can hold the supply current above its
     # operating point for 50 ns after the edge (hcg_maj3_1, input falling),
     # so the limit is well above that.
@@ -31,13 +33,16 @@ namespace eval char::options {
     variable settle_rail 0.01
     variable settle_current 1e-9
     variable settle_guard_ns 0.02
+    variable settle_neighbour 1.1
     variable longest_settle_ns 400.0
 
     # the largest time step; the truncation error bound (trtol) keeps the
     # output edges within 1 % of a 1 ps run at every load, where a largest
     # step alone had to shrink to 1 ps at the smallest loads and made the
-    # long energy windows of a series stack cost 50,000 steps a point
-    variable largest_step_ps 20
+    # long energy windows of a series stack cost 50,000 steps a point. The
+    # largest step holds only the flat ends of those windows, and at 100 ps
+    # a rising output's energy moved by 3.5 %.
+    variable largest_step_ps 50
     variable spice_options "method=gear reltol=1e-4 trtol=0.05"
 }
 
@@ -51,4 +56,10 @@ proc char::options::ramp {slew} {
     variable slew_low
     variable slew_high
     return [expr {$slew / ($slew_high - $slew_low)}]
+}
+
+# Edge and measure times in ns are written on a 0.01 ps grid: at 0.1 ps the
+# rounding alone made a constraint trial pass and fail in turn (finding R18)
+proc char::options::grid {time} {
+    return [format %.5f $time]
 }

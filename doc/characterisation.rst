@@ -8,7 +8,7 @@ How a job runs
 
 A job is one cell at one corner. The latch has a job of its own (``characterise/latch.tcl``), whose arcs, constraints and leakage ``doc/latch.rst`` describes; the rest of this page is about the combinational cells, and the latch's arcs follow the same rules, apart from its stored value and D's own energy (see `The latch's stored value`_). A combinational job writes one deck (``build/char/CORNER/CELL.sp``) that holds the cell once, its supplies, a load on the output and a source on every input, and it keeps one ngspice session open in pipe mode (``ngspice -n -p``, one thread) for all the job's points. The input sources are piecewise-linear ramps whose two levels, edge times and slope are deck parameters, and so are the load and the temperature. A point moves them with ``alterparam`` and ``reset``, so the models (about 7.5 s to load) are read once a job. ``make -j`` runs the jobs as workers, each in its own session, twenty jobs in all for four cells and five corners.
 
-In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has an energy window from the start of its input ramp, and the next edge starts only once that window has closed: the output is within 1 % of its rail and the supply current within 1 nA of the current at the operating point of the new input state, which the job finds first with ``op`` for every input state. A point's first window is the longer of an estimate (2 ns plus 60 ns per pF of load per drive after the ramp, which leaves the output time to cross its thresholds, since a delay measure that finds no crossing fails the point) and 1.25 times what its neighbours in the table needed (the same load at the previous slew, the previous load at this slew). After the transient, ngspice finds the last time in each window at which either bound was broken. A window that did not close at least 20 ps before its end is doubled and the point runs again, and a window that would grow past 400 ns fails the point with a message that names it.
+In one transient the switching input rises at t1 and falls at t2, with the other inputs held at one side state, so one point gives both output edges. Each edge has an energy window from the start of its input ramp, and the next edge starts only once that window has closed: the output is within 1 % of its rail and the supply current within 1 nA of the current at the operating point of the new input state, which the job finds first with ``op`` for every input state. A point's first window is the longer of an estimate (2 ns plus 60 ns per pF of load per drive after the ramp, which leaves the output time to cross its thresholds, since a delay measure that finds no crossing fails the point) and 1.1 times what its neighbours in the table needed (the same load at the previous slew, the previous load at this slew). After the transient, ngspice finds the last time in each window at which either bound was broken. A window that did not close at least 20 ps before its end is doubled and the point runs again, and a window that would grow past 400 ns fails the point with a message that names it.
 
 Most windows close within a few ns, but a series stack can hold them open far longer. When hcg_maj3_1's input A falls with B low and C high, the inner node of the off nfet stack is pulled to about -0.34 V through the gate capacitance and recovers only by leakage, so the supply current stays more than 1 nA above its operating point for about 50 ns at every corner (53 ns at tt, 55 ns at ss). Those windows are about 65 ns long. The 38-transistor latch's windows close 1.25 ns (Q rising) and 1.55 ns (Q falling) after a D edge of 10 ps at the least load, at tt (run of 2026-12-20).
 
@@ -34,7 +34,7 @@ The leakage states are the kit's six states of D, GATE and Q (``D&GATE&Q``, ``!D
 
 A D edge while GATE is low moves only the input stage and the stacks' data nfets, but it draws energy all the same. As in the kit's dlxtp_1, that energy is D's own ``internal_power``, with a ``rise_power`` and a ``fall_power`` on the one-dimensional template ``power_inputs_1`` (input transition) and no ``when``. The job runs D rising and then falling with GATE low at each of the seven slews and the least load, for each stored value, in windows that close by the same rules as the arcs', and it fails the point if Q leaves its value. Each table value is the larger of the two stored values' energies. Note that a power tool that adds D's own energy to every D edge also adds it to the edges that move Q, whose energy already holds it. The kit's table has the same overlap, and we follow the kit.
 
-The latch job's runs in ``make -j8`` of 2026-12-20 on the extracted pull-down latch as committed (stacks of 0.84 um) gave these figures. D's own energies are at a slew of 10 ps.
+The latch job's runs in ``make -j6`` of 2026-12-21 on the extracted pull-down latch as committed (stacks of 0.84 um) gave these figures; the leakage is that of 2026-12-20, and the energies moved by at most 0.05 fJ with the 50 ps largest step. D's own energies are at a slew of 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +70,33 @@ The latch job's runs in ``make -j8`` of 2026-12-20 on the extracted pull-down la
      - D rising at ss (fJ)
      - D falling at ss (fJ)
    * - 0
-     - 21.28
-     - 27.42
-     - 17.02
-     - 21.67
+     - 21.27
+     - 27.41
+     - 17.01
+     - 21.62
    * - 1
      - 18.76
-     - 29.90
+     - 29.89
      - 15.13
-     - 23.55
+     - 23.54
 
-The Liberty takes 21.28 and 29.90 fJ at tt, where the kit's dlxtp_1 gives 2.48 and 8.06 fJ. At tt every window of D's edges with GATE low closed within 8.2 ns. At ss the window after D rises with a 1 stored, and after D falls with a 0 stored, needed 65 ns at 10 ps: the middle node of the data nfet that the edge turns off is coupled below ground and leaks back slowly (finding R42). Run on the first extracted layout of the pull-down latch (0.64 um stacks, the build of 19:21 that day), the new operating points moved the leakage of each state by less than 0.5 % from the transient readings of the characteriser at 12dbdb6, the arcs' delays, slews and energies by at most 0.1 %, and left the constraints and least pulse widths unchanged; the job's CPU time went from 929 s to 750 s at tt and from 1150 s to 1163 s at ss, measured with ``/usr/bin/time`` on a machine shared with other runs.
+The Liberty takes 21.27 and 29.89 fJ at tt, where the kit's dlxtp_1 gives 2.48 and 8.06 fJ. At tt every window of D's edges with GATE low closed within 8.2 ns. At ss the window after D rises with a 1 stored, and after D falls with a 0 stored, needed 65 ns at 10 ps: the middle node of the data nfet that the edge turns off is coupled below ground and leaks back slowly (finding R42). Run on the first extracted layout of the pull-down latch (0.64 um stacks, the build of 19:21 that day), the new operating points moved the leakage of each state by less than 0.5 % from the transient readings of the characteriser at 12dbdb6, the arcs' delays, slews and energies by at most 0.1 %, and left the constraints and least pulse widths unchanged; the job's CPU time went from 929 s to 750 s at tt and from 1150 s to 1163 s at ss, measured with ``/usr/bin/time`` on a machine shared with other runs.
+
+The latch's constraints
+-----------------------
+
+Setup and hold of one D edge come from the same trials. A trial holds GATE high with the old value stored, moves D to the new value with its midpoint u ns after GATE's falling midpoint, and reads Q 2 ns after that midpoint, where it also reads whether Q passed 50 % within 1.1 times the unconstrained D to Q delay. The latch writes the new value only if D moves before a write boundary, so hold, the least u that keeps the old value, is that boundary. Setup lies on the writing side: the new value must be stored and must arrive in time, and near the boundary the write slows down the way a regenerating pair does, so Q's arrival after D (d) follows d = a - tau ln(boundary - u) closely. Every trial reads Q's crossing as well as the two levels, through a ``let`` vector with a step at the very end of the run, because a ``meas ... when`` that finds no crossing would fail the session.
+
+The search at each grid point runs in two steps:
+
+1. The write boundary is bracketed around a guess from the grid points found before it and halved to 0.5 ps. Where both neighbours are known the guess adds the row's step to the point before it (within about 1 ps at tt), and the first bracket is 2 ps wide on each side; from two points in a line it is 32 ps, from one point 64 ps, and the first point of a table takes the whole reach. A bracket whose ends agree doubles outward.
+2. Setup starts from its own guess, 0.5 ps beyond it, or from Q's arrival on the line above, and then narrows by regula falsi on d against ln(boundary - u), an end kept twice in a row weighing half (Illinois). Once two estimates agree within 0.125 ps, two trials 0.5 ps apart straddle the last one.
+
+Each boundary is still a pair of trials, one passing and one failing, at most 0.5 ps apart, decided by the stored value and the arrival as before; the model only chooses where to try. As an example, hcg_dlxtp_1 at tt with D rising and both slews at 0.5 ns needed nine trials for both constraints (run of 2026-12-21): five for the write boundary from the guess -474.2 ps (hold -473.7 ps) and four for setup (489.8 ps). The earlier job bisected each of them apart, 11 trials from a bracket 0.1 ns on each side of the last value found, and took 529 setup and hold trials a corner at tt where the shared search takes about 215.
+
+Each trial starts its earlier ramp 0.1 ns into the run, so the run is no longer than the offset needs, and edge and measure times are written to 0.01 ps (finding R18). A trial's largest step stays at 2 ps (finding R19), and ``tests/tcl/constraints.test`` finds setup, hold and the least pulse of D rising at 10 ps slews at tt with that step and with a 1 ps step, which must agree within 1 ps. The least GATE pulse keeps its bisection, from a bracket 0.25 ns above the ramp before the whole 1 ns reach.
+
+The job runs in three processes at each corner, each with its own session and run folder: the arcs with D's own energy and the leakage, the setup and hold of D rising, and those of D falling with the least pulse. ``tclsh characterise/latch.tcl merge`` joins their results into the one result that the Liberty writer reads, and fails on a figure that is missing or given twice, or on parts of different cells, corners or grids.
 
 The kit's start-up
 ------------------
@@ -121,9 +137,9 @@ The internal energy follows the kit's convention. The whole charge that a rising
 Simulator options
 -----------------
 
-The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4 trtol=0.05`` and a largest step of 20 ps. The tight truncation-error bound sets the step on every edge, and the 20 ps bound only holds it on the long flat parts of a window. A first version bounded the largest step by the load instead (300 ps per pF of load per drive, from 1 ps to 20 ps, at the default ``trtol``). Once the energy windows of a series stack grew to about 65 ns, that rule cost 65,000 steps a point at the smallest loads, and an hcg_maj3_1 job at tt took 500 s against 132 s before. With the present options it takes 77 s.
+The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4 trtol=0.05`` and a largest step of 50 ps. The tight truncation-error bound sets the step on every edge, and the largest step only holds it on the long flat parts of a window. A first version bounded the largest step by the load instead (300 ps per pF of load per drive, from 1 ps to 20 ps, at the default ``trtol``). Once the energy windows of a series stack grew to about 65 ns, that rule cost 65,000 steps a point at the smallest loads, and an hcg_maj3_1 job at tt took 500 s against 132 s before. A largest step of 20 ps brought it to 77 s, and 50 ps to 69 s of ngspice CPU in the profile of ``doc/budget.rst``, in a run beside other work.
 
-On a grid of three slews (10 ps, 122 ps and 1.5 ns) and three loads (0.5 fF, 9.5 fF and 181 fF, times the drive) for hcg_inv_1's arc and hcg_maj3_1's first two arcs at tt and at ff, -40 C (54 points), every delay and slew of these options lies within 1.24 % of a run at a 1 ps largest step, and the energies within 0.04 fJ. The largest gap, hcg_inv_1's 8.1 ps falling slew at ff, 10 ps and 0.5 fF, is the 1 ps run's own error: a run at 0.1 ps gives 8.04 ps, these options 8.06 ps and the 1 ps run 8.16 ps. ``tests/tcl/characterise.test`` holds one table point of each cell family within 1 % of a 1 ps run (finding R11).
+``studies/largest_step`` runs 90 table points at largest steps of 1, 20, 50 and 100 ps: three slews (10 ps, 122 ps and 1.5 ns) by three loads (0.5 fF, 9.5 fF and 181 fF, times the drive) of hcg_inv_1's arc, hcg_maj3_1's first two arcs and the latch's D and GATE arcs, at tt and at ff, -40 C. In its run of 2026-12-21 every delay at 50 ps lies within 0.56 % of the 1 ps run and every slew within 0.73 % (0.36 % and 0.68 % at 20 ps), every energy above 10 fJ within 0.74 %, and no energy moves by more than 0.79 fJ (on a latch GATE energy of 235 fJ). At 100 ps hcg_maj3_1's rising energy at ff, 1.5 ns and 181 fF moves by 3.4 %. An earlier grid of 54 points of hcg_inv_1 and hcg_maj3_1 at 20 ps found the largest gap, hcg_inv_1's 8.1 ps falling slew at ff, 10 ps and 0.5 fF, to be the 1 ps run's own error: a run at 0.1 ps gives 8.04 ps, the options of that day 8.06 ps and the 1 ps run 8.16 ps. ``tests/tcl/characterise.test`` holds one table point of each cell family within 1 % of a 1 ps run (finding R11).
 
 Checks of our own
 -----------------
@@ -198,7 +214,7 @@ Over all tables the median magnitude is 9.2 % for inv_1 and 6.5 % for maj3_1, an
 Results
 -------
 
-The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs, from the characterisation of 2026-12-20 on commit 81b3b92. CI characterises every cell again, and sign-off's rebuilt check holds the committed views equal to the rebuilt ones.
+The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs, from the characterisation of 2026-12-20 on commit 81b3b92. The 50 ps largest step of 2026-12-21 moved each of the combinational cells' figures by at most one in its last digit, and the datasheets hold the present ones. CI characterises every cell again, and sign-off's rebuilt check holds the committed views equal to the rebuilt ones.
 
 .. list-table::
    :header-rows: 1

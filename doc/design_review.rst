@@ -232,6 +232,31 @@ The review of the first characterised cells (a clean clone at 7cb0ecf) found two
      - every ngspice process of the project starts with the kit's spinit, read from the kit by ``characterise/spiceinit.tcl`` (sessions send its lines, batch runs find it as ``.spiceinit`` in their run folder); the two 'tool:' rows and their stand-in tests are gone
      - ``tests/tcl/characterise.test`` (ff-start-up): that point from a session lies within 1 % of a plain batch run with the kit's start-up, and a copy of the characteriser patched to start without it (``tests/cases/characterise/session_without_init.patch``) lies more than 1 % away; the arcs check of ``signoff run`` with no 'tool:' row
 
+The characterisation's budget
+-----------------------------
+
+The characterise stage took 1328 s of wall time and 6806 s of CPU in CI at 7cb0ecf, against 35 CPU minutes in the plan, and the five latch jobs set the wall time. The review of that stage found R18 and R19 and changed the plan's search. When the search was rebuilt, one reviewer with only the issue's text and the plan looked for faults in it by worked cases on the extracted latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - the 32-transistor latch at tt, setup of D rising at 10 ps slews, resolved to 0.5 ps with a 2 ps trial step: the search found 141.138 ps, where a 2 ps trial passes and a 1 ps trial fails; bisected to 0.02 ps the boundary is 141.21 ps at 1 ps and 140.92 ps at 2 ps, so a check at the search's resolution passed or failed by where the midpoints fell, and pass and fail alternated within 0.1 ps (pass at 140.80 to 140.83 ps, fail at 140.84 to 140.89 ps) from times rounded to 0.1 ps
+     - medium
+     - the boundary found with the trial step must lie within 1 ps of one found with a 1 ps step at the same resolution; edge and measure times are written to 0.01 ps (``char::options::grid``)
+     - ``tests/tcl/constraints.test``: setup, hold and the least pulse of D rising at 10 ps slews at tt with the trial step and with a 1 ps step, within 1 ps (step-setup, step-hold, step-pulse); the edge times of a trial on the 0.01 ps grid (grid-edges)
+   * - R19
+     - a latch trial at the 10 ps grid point cost 1.49 s at a 1 ps step, 0.96 s at 2 ps, 0.55 s at 5 ps and 0.34 s at 20 ps, but the setup boundary moved by -0.9 ps at 5 ps and -7.4 ps at 20 ps, so the step cannot pay; split jobs only spread the 6806 CPU s over 8 cores (at least 850 s of wall time against 360 s), and the flip-flop would need about 13,000 CPU s
+     - high
+     - fewer trials and shorter ones: setup and hold of one D edge share their trials, the write boundary is bracketed from a guess off the grid, setup is placed by Q's arrival against ln(boundary - u) and closed by regula falsi, every boundary is still a passing and a failing trial 0.5 ps apart, and each trial starts 0.1 ns before its first ramp; the latch's job runs as three processes a corner
+     - the characterise stage's wall and CPU time in ``.ci/run``, ``make profile-characterise`` and ``doc/budget.rst``; ``tests/tcl/constraints.test``: the shared search on a model latch, from guesses on either side, at the limits and with a garbled outcome, and the merge of a job's parts
+
 The latch's D input stage
 -------------------------
 
@@ -385,7 +410,7 @@ The generator and the characteriser as built met eleven more faults, each fixed 
      - the window grows point by point (its first length from what the neighbouring points needed, then doubled until it closes) up to 400 ns, past which the point fails with a message
      - ``tests/tcl/characterise.test``: the window verdict at its guard and its limit, and hcg_maj3_1's energies against windows four times as long
    * - those windows at a largest step of 1 ps, which the smallest loads had needed to hold delay and slew within 1 % of a 1 ps run, cost about 65,000 steps a point, and an hcg_maj3_1 job at tt took 500 s against 132 s
-     - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s
+     - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s. The characterisation's budget later raised the largest step to 50 ps on the 90 points of ``studies/largest_step``
      - ``tests/tcl/characterise.test``: one table point of hcg_inv_1, hcg_buf_8 and hcg_maj3_1 within 1 % of a 1 ps run (finding R11)
    * - the latch with a D input stage of two inverters on D (36 transistors) measured 3.64 fF on D in the tt Liberty of its extracted layout, over the 3 fF limit of the latch's issue
      - D drives one inverter, and an inverter that no write gate loads (dc) feeds the db driver (38 transistors, finding R33)

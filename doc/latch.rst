@@ -232,14 +232,14 @@ Write and strike studies
 Characterisation
 ----------------
 
-``characterise/latch.tcl`` runs the latch's job at each corner in one ngspice session. The D to Q arc is taken with GATE open, and the GATE to Q arc by storing one value, moving D while GATE is low and opening GATE, for both edges of Q. Setup and hold of D against GATE falling and the least GATE pulse are found by bisection to 0.5 ps, and a trial passes only if the right value is still stored 2 ns after GATE closes.
+``characterise/latch.tcl`` runs the latch's job at each corner in three ngspice sessions at once, whose results it merges. The D to Q arc is taken with GATE open, and the GATE to Q arc by storing one value, moving D while GATE is low and opening GATE, for both edges of Q. Setup and hold of each D edge against GATE falling come from one search on shared trials, and the least GATE pulse from a bisection, all to 0.5 ps (``doc/characterisation.rst``). A trial passes only if the right value is still stored 2 ns after GATE closes.
 
 An operating point does not fix a latch's stored value: with GATE low, leakage through the off clock nfets lets D pick it, and a free ``op`` settles with Q = D. At ss, 100 °C the two stored states leak 0.42 and 2.15 nA, so a window that waits for the wrong state's current never closes (finding R40). The job therefore sets the stored state with a ``.nodeset`` on n0 to n3 before every operating point, and its six leakage states carry Q, as the kit's do. D edges while GATE is low get their own internal energy in the Liberty, as the kit's dlxtp_1 has it. After such an edge a middle node can sit below ground for tens of nanoseconds and leak back slowly, so those windows take up to about 65 ns to close at ss, inside the 400 ns limit.
 
 Figures
 -------
 
-From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of the run of 2026-12-20 on the extracted 26-transistor latch (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C). The 38-transistor latch is the run of 2026-12-20 on commit 12dbdb6.
+From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from the Liberty of the run of 2026-12-21 on the extracted 26-transistor latch (the characteriser with its shared setup and hold search and a 50 ps largest step) (input slews of 23 ps, a load of four hcg_inv_1 inputs, 10.32 fF), at tt (1.80 V, 25 °C). The 38-transistor latch is the run of 2026-12-20 on commit 12dbdb6.
 
 .. list-table::
    :header-rows: 1
@@ -255,12 +255,12 @@ From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from 
      - at most 500, worse edge
      - 362.1, 243.5
    * - GATE to Q rise and fall (ps)
-     - 361.3, 320.7
+     - 361.3, 319.9
      - 432.9, 496.0
      -
      - 345.3, 288.5
    * - Setup, hold (ps)
-     - 272.7, -233.5
+     - 272.7, -233.3
      - 480.1, -455.8
      - setup at most 300
      - 194.8, -25.7
@@ -270,12 +270,12 @@ From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from 
      -
      - 194.9
    * - Energy of a rising and a falling Q through D (fJ)
-     - 283.17
+     - 283.12
      - 309.34
      - at most 200
      - 40.88
    * - D and GATE capacitance (fF)
-     - 2.33, 6.06
+     - 2.33, 6.14
      - 2.03, 13.12
      - at most 3 and 8
      - 1.77, 1.75
@@ -285,7 +285,7 @@ From ``views/datasheets/hcg_dlxtp_1.md``, written by ``make characterise`` from 
      - at most 56.3 (24 sites)
      - 15.014
 
-Every figure meets its limit but the energy, which misses by 42 %. At ss, 1.60 V, 100 °C the latch's D to Q is 732.4 and 699.8 ps against the kit's 725.8 and 476.7 ps, its setup 428.0 ps against 428.3 ps, and its least GATE pulse 212.7 ps against 418.1 ps. The energy of a write is the fight of the stacks with the core pfets and the charge of about 18 fF of wiring on the nodes that switch (n0 to n3, da, dc and qb), and it is seven times the kit's. Less wiring on n0 and n2, which the guard gate's place at the right end lengthens, is the layout's lever on it, and narrower core pfets the circuit's. The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule.
+Every figure meets its limit but the energy, which misses by 42 %. At ss, 1.60 V, 100 °C the latch's D to Q is 732.4 and 699.7 ps against the kit's 725.8 and 476.7 ps, its setup 428.0 ps against 428.3 ps, and its least GATE pulse 212.7 ps against 418.1 ps. The energy of a write is the fight of the stacks with the core pfets and the charge of about 18 fF of wiring on the nodes that switch (n0 to n3, da, dc and qb), and it is seven times the kit's. Less wiring on n0 and n2, which the guard gate's place at the right end lengthens, is the layout's lever on it, and narrower core pfets the circuit's. The kit's setup and hold in this table are the kit's own Liberty at 20 % to 80 % slews, so the two columns are not measured by the same rule.
 
 The fault latch_dropped_contact
 -------------------------------

@@ -293,10 +293,10 @@ proc always {offset} { return 1 }
 proc from {edge offset} { expr {$offset >= $edge} }
 test search-no-pass "a bracket that holds no pass is a failed search" -body {
     refusal {char::latch::search "probe" -1.0 1.0 never}
-} -result {probe: the bracket holds no pass (fails at 1.0000 ns)}
+} -result {probe: the bracket holds no pass (fails at 1.00000 ns)}
 test search-no-fail "a bracket that holds no fail is a failed search" -body {
     refusal {char::latch::search "probe" -1.0 1.0 always}
-} -result {probe: the bracket holds no fail (passes at -1.0000 ns)}
+} -result {probe: the bracket holds no fail (passes at -1.00000 ns)}
 test search-bracket-code "a failed bracket carries its own error code, and a failing trial's error passes through unchanged" -body {
     catch {char::latch::search "probe" -1.0 1.0 never} message options
     set bracket [dict get $options -errorcode]
@@ -563,8 +563,10 @@ test window-missing "a window with no late time, or a garbled one, fails the poi
 } -result {{probe: window 2 was not checked} {probe: window 1 was not checked}}
 
 test settle-guess-larger "a point's first settle times take the longer need of its neighbours, in either order" -body {
-    list [char::settle_guess 0.0005 1 {{1.0 2.0} {3.0 0.5}}] [char::settle_guess 0.0005 1 {{3.0 0.5} {1.0 2.0}}]
-} -result {{3.85 2.6} {3.85 2.6}}
+    lmap needed {{{1.0 2.0} {3.0 0.5}} {{3.0 0.5} {1.0 2.0}}} {
+        lmap guess [char::settle_guess 0.0005 1 $needed] {format %.4f $guess}
+    }
+} -result {{3.4000 2.3000} {3.4000 2.3000}}
 
 file delete -force $::scratch
 cleanupTests

@@ -27,9 +27,9 @@ module hcg_dlxtp_1 (
     // setup, hold and width at the same GATE and D slews
     specify
         (D => Q) = (0.4792, 0.4511);
-        (posedge GATE => (Q +: D)) = (0.3613, 0.3207);
+        (posedge GATE => (Q +: D)) = (0.3613, 0.3199);
         $setup(D, negedge GATE, 0.2727);
-        $hold(negedge GATE, D, -0.2335);
+        $hold(negedge GATE, D, -0.2333);
         $width(posedge GATE, 0.1281);
     endspecify
 endmodule

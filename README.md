@@ -13,11 +13,12 @@ make -j8        # builds the library into build/: one Magic process for each cel
 make check      # pytest (with the tclsh tests), the rebuild of every cell from source, and signoff run
 ```
 
-`make check` makes the Python environment `.venv` from `requirements.txt` when it is missing or older than that file, on the Python of `$PYTHON_EXE` (which has the klayout module; `python3` if it is not set), and runs the tests in it. On a fresh machine, `bash .ci/run` installs the system packages that these commands use and then runs both. Two more targets:
+`make check` makes the Python environment `.venv` from `requirements.txt` when it is missing or older than that file, on the Python of `$PYTHON_EXE` (which has the klayout module; `python3` if it is not set), and runs the tests in it. On a fresh machine, `bash .ci/run` installs the system packages that these commands use and then runs both. Three more targets:
 
 ```
-make characterise   # the Liberty, Verilog and datasheets alone
-make picture        # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
+make characterise            # the Liberty, Verilog and datasheets alone
+make picture                 # pictures of hcg_inv_1 beside a tap and of hcg_maj3_1, in build/doc
+make profile-characterise    # runs, CPU and wall time of a latch and a MAJ3 job at tt, on C and RC extractions
 ```
 
 `make views` copies the rebuilt views (.mag, CDL, LEF, Liberty, Verilog and datasheets) over the committed ones in `views/`, after a change to the generator, a table or the characteriser. Sign-off compares the committed views with the rebuilt ones, so a change that is not copied fails.
@@ -36,8 +37,8 @@ The least width of both nfet and pfet is 0.42 um. The specification allows nfets
 | --- | --- |
 | `generator/` | `hcg.tcl` (`hcg::generate`), `template.tcl` (every number of the template), `topology.tcl`, `place.tcl`, `route.tcl`, `paint.tcl`, `views.tcl` (one step each), `topology/` (one table for each cell family) |
 | `views/` | committed views: `mag/`, `cdl/`, `lef/` (with the site LEF `hcg15t_site.lef`), `lib/` (one Liberty for each corner), `verilog/`, `datasheets/` |
-| `characterise/` | the characteriser: `spiceinit.tcl` (the kit's ngspice start-up, for sessions and batch runs), `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options) |
-| `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `pending` (open items) |
+| `characterise/` | the characteriser: `spiceinit.tcl` (the kit's ngspice start-up, for sessions and batch runs), `session.tcl` (ngspice in pipe mode), `job.tcl` (one cell at one corner), `latch.tcl` (the latch's arcs and constraints), `liberty.tcl`, `libread.tcl` (reading Liberty back), `views.tcl` (Verilog and datasheets), `options.tcl` (grids, thresholds and simulator options), `profile.tcl` (a job's runs and CPU by kind, and the difference of two results) |
+| `signoff/` | `hcg.toml` (the library's configuration), `hcg.limits.toml` (the specification's limits, kept as an exact copy), `generate.toml` (drawn checks of a drive that is not in the library yet), `hcg_rc.toml` (the RC extraction of the characterisation's profile), `pending` (open items) |
 | `checks/` | `standardc.py`, which requires areaid.standardc (81/4) to equal the outline of every built cell; `implants.py`, which keeps diffusion and taps 0.13 um from the opposite implant in every built cell; `wiring.py`, the wiring capacitance of each net of an extracted netlist; `pairs.py`, the distances between the drains of a cell's sensitive node pairs on its GDS; `write_paths.py`, which reads a storage cell's CDL and requires every clock nfet of its write stacks on the clock pin |
 | `tests/` | pytest cases, and in `tests/tcl/` the tclsh tests of the placer and router; inputs that we write are in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |
 | `doc/` | the template, the generator, the characterisation, the latch, the design review's findings and the CI budget |

@@ -105,9 +105,10 @@ JOBS_BY_LENGTH := \
 
 characterise: $(JOBS_BY_LENGTH) $(LATCH_RESULTS) $(LIBERTY) $(VERILOG) $(DATASHEETS)
 
-# every result is kept, as is each part of the latch's
-.SECONDARY: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(call logic_job,$(corner),$(c))))
-.NOTINTERMEDIATE: $(foreach corner,$(CORNERS),$(foreach part,$(LATCH_PARTS),$(call latch_part,$(corner),$(part))))
+# Every result is kept, and none is intermediate: make -j defers an
+# intermediate target to the rule that needs it, out of the order above.
+.NOTINTERMEDIATE: $(foreach corner,$(CORNERS),$(foreach c,$(LOGIC_CELLS),$(call logic_job,$(corner),$(c))) \
+  $(foreach part,$(LATCH_PARTS),$(call latch_part,$(corner),$(part))))
 
 $(BUILD)/extracted/stamp: $(foreach c,$(CELL_NAMES),$(BUILD)/mag/$(c).mag)
 	signoff extract signoff/hcg.toml $(LOGIC_CELLS) --out $(BUILD)/extract > /dev/null

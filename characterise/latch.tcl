@@ -33,6 +33,9 @@ namespace eval char::latch {
     # half-widths of a first bracket around a predicted boundary: from both
     # neighbours on the grid, from two in a line, and from one
     variable widths {0.002 0.032 0.064}
+    # the first point's guess, as a fraction of the unconstrained delay by
+    # which D leads GATE's fall (0.55 on the latch at tt, D rising)
+    variable first_lead 0.5
     # trials only decide pass or fail, so they take a coarser step, and the
     # earlier of D's and GATE's ramps starts this long into the run
     variable trial_step_ps 2
@@ -666,6 +669,8 @@ proc char::latch::constraints {sessionName description vdd value} {
     variable constraint_slews
     variable reach
     variable arrival_margin
+    variable first_lead
+    variable widths
     set cell [dict get $description cell]
     set load [lindex $char::options::loads 0]
     set references [dict create]
@@ -683,8 +688,10 @@ proc char::latch::constraints {sessionName description vdd value} {
             set limit [expr {$reach + [char::options::ramp $gate_slew] + [char::options::ramp $data_slew]}]
             lassign [predict $hold $row $column] guess width
             if {$guess eq ""} {
-                set guess 0.0
-                set width $limit
+                # the first point: D must lead GATE's fall by about half
+                # its own delay to be written
+                set guess [expr {-$first_lead * $reference}]
+                set width [lindex $widths end]
             }
             set setup_guess [lindex [predict [lmap found $setup {expr {-$found}}] $row $column] 0]
             set label "$cell setup and hold of D [expr {$value ? {rising} : {falling}}] at GATE slew $gate_slew ns and D slew $data_slew ns"

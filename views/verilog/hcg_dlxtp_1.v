@@ -29,7 +29,7 @@ module hcg_dlxtp_1 (
         (D => Q) = (0.4792, 0.4511);
         (posedge GATE => (Q +: D)) = (0.3613, 0.3199);
         $setup(D, negedge GATE, 0.2727);
-        $hold(negedge GATE, D, -0.2333);
+        $hold(negedge GATE, D, -0.2332);
         $width(posedge GATE, 0.1281);
     endspecify
 endmodule

@@ -16,7 +16,7 @@ Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 
 
 | Corner | Cell | D to Q rise (ps) | D to Q fall (ps) | GATE to Q rise (ps) | GATE to Q fall (ps) | Setup (ps) | Hold (ps) | Least GATE pulse (ps) | Energy, D arc (fJ) | D capacitance (fF) | GATE capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | hcg_dlxtp_1 | 479.2 | 451.1 | 361.3 | 319.9 | 272.7 | -233.3 | 128.1 | 283.12 | 2.33 | 6.14 |
+| tt_025C_1v80 | hcg_dlxtp_1 | 479.2 | 451.1 | 361.3 | 319.9 | 272.7 | -233.2 | 128.1 | 283.12 | 2.33 | 6.14 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlxtp_1 | 362.1 | 243.5 | 345.3 | 288.5 | 194.8 | -25.7 | 194.9 | 40.88 | 1.77 | 1.75 |
-| ss_100C_1v60 | hcg_dlxtp_1 | 732.4 | 699.7 | 556.3 | 509.5 | 428.0 | -371.5 | 212.7 | 240.44 | 2.29 | 6.08 |
+| ss_100C_1v60 | hcg_dlxtp_1 | 732.4 | 699.7 | 556.3 | 509.5 | 428.0 | -371.4 | 212.7 | 240.44 | 2.29 | 6.08 |
 | ss_100C_1v60 | sky130_fd_sc_hd__dlxtp_1 | 725.8 | 476.7 | 696.3 | 564.6 | 428.3 | -56.4 | 418.1 | 33.22 | 1.66 | 1.64 |

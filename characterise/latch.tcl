@@ -439,11 +439,11 @@ proc char::latch::arrival_root {trials boundary target} {
     return [expr {$boundary - exp($x)}]
 }
 
-# Unconstrained D to Q delay with GATE open, for the arrival test, at the
-# trials' own step
+# Unconstrained D to Q delay with GATE open, for the arrival test, at a
+# 1 ps step: at the trials' 2 ps it came out up to 0.07 ps longer and moved
+# a setup by 0.6 ps (finding R47)
 proc char::latch::transparent_delay {sessionName description vdd value data_slew load} {
     upvar 1 $sessionName session
-    variable trial_step_ps
     variable lead_ns
     set sequence [dict create gate_start 1 gate_edges {} data_start [expr {1 - $value}] \
         data_edges [list [list $lead_ns $value]]]
@@ -452,7 +452,7 @@ proc char::latch::transparent_delay {sessionName description vdd value data_slew
     set half [expr {$vdd / 2}]
     set direction [expr {$value ? "rise" : "fall"}]
     set values [char::transient session "transparent delay" $parameters [expr {$lead_ns + 3.0 + 2 * [char::options::ramp $data_slew]}] \
-        [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"] $trial_step_ps]
+        [list "meas tran delay trig v(D) val=$half $direction=1 targ v(Q) val=$half $direction=1"] 1]
     if {![dict exists $values delay]} {
         error "[dict get $description cell]: no transparent delay measured"
     }
@@ -797,6 +797,8 @@ proc char::latch::job {cell corner_name netlist result_path {names ""}} {
     file mkdir $folder
     set deck [file join $folder [file rootname [file tail $result_path]].sp]
     write_deck $deck $description $corner $netlist $storage
+    # the latch's own largest step for its arc points, in this process
+    set char::options::largest_step_ps $char::options::latch_step_ps
     set session [char::session::start $deck]
     set entries {}
     foreach name $names {

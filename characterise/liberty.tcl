@@ -304,7 +304,7 @@ proc char::liberty::header {corner} {
     set lines [list \
         "/* hcg15t at $name, written by characterise/liberty.tcl from ngspice runs on the extracted netlists */" \
         "library (\"hcg15t__$name\") \{" \
-        "    comment : \"ngspice with the sky130A combined models, section [dict get $corner process]; .option $char::options::spice_options; largest step $char::options::largest_step_ps ps; straight ramp input\";" \
+        "    comment : \"ngspice with the sky130A combined models, section [dict get $corner process]; .option $char::options::spice_options; largest step $char::options::largest_step_ps ps, $char::options::latch_step_ps ps for the latch; straight ramp input\";" \
         "    technology (\"cmos\");" \
         "    delay_model : \"table_lookup\";" \
         "    time_unit : \"1ns\";" \

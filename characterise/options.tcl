@@ -39,10 +39,12 @@ namespace eval char::options {
     # the largest time step; the truncation error bound (trtol) keeps the
     # output edges within 1 % of a 1 ps run at every load, where a largest
     # step alone had to shrink to 1 ps at the smallest loads and made the
-    # long energy windows of a series stack cost 50,000 steps a point. The
-    # largest step holds only the flat ends of those windows, and at 100 ps
-    # a rising output's energy moved by 3.5 %.
-    variable largest_step_ps 50
+    # long energy windows of a series stack cost 50,000 steps a point. At
+    # 50 ps hcg_maj3_1's rising energy at 67.9 fF moved by 1.5 % (finding
+    # R46), while the latch's arcs stay within 0.6 % of 20 ps, so the
+    # latch's job takes the larger step.
+    variable largest_step_ps 20
+    variable latch_step_ps 50
     variable spice_options "method=gear reltol=1e-4 trtol=0.05"
 }
 

@@ -34,7 +34,7 @@ The leakage states are the kit's six states of D, GATE and Q (``D&GATE&Q``, ``!D
 
 A D edge while GATE is low moves only the input stage and the stacks' data nfets, but it draws energy all the same. As in the kit's dlxtp_1, that energy is D's own ``internal_power``, with a ``rise_power`` and a ``fall_power`` on the one-dimensional template ``power_inputs_1`` (input transition) and no ``when``. The job runs D rising and then falling with GATE low at each of the seven slews and the least load, for each stored value, in windows that close by the same rules as the arcs', and it fails the point if Q leaves its value. Each table value is the larger of the two stored values' energies. Note that a power tool that adds D's own energy to every D edge also adds it to the edges that move Q, whose energy already holds it. The kit's table has the same overlap, and we follow the kit.
 
-The latch job's runs in ``make -j6`` of 2026-12-21 on the extracted pull-down latch as committed (stacks of 0.84 um) gave these figures; the leakage is that of 2026-12-20, and the energies moved by at most 0.05 fJ with the 50 ps largest step. D's own energies are at a slew of 10 ps.
+The latch job's runs in ``make -j6`` of 2026-12-21 on the extracted pull-down latch as committed (stacks of 0.84 um) gave these figures; the leakage is that of 2026-12-20, and the energies moved by at most 0.05 fJ with the latch's 50 ps largest step. D's own energies are at a slew of 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +137,9 @@ The internal energy follows the kit's convention. The whole charge that a rising
 Simulator options
 -----------------
 
-The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4 trtol=0.05`` and a largest step of 50 ps. The tight truncation-error bound sets the step on every edge, and the largest step only holds it on the long flat parts of a window. A first version bounded the largest step by the load instead (300 ps per pF of load per drive, from 1 ps to 20 ps, at the default ``trtol``). Once the energy windows of a series stack grew to about 65 ns, that rule cost 65,000 steps a point at the smallest loads, and an hcg_maj3_1 job at tt took 500 s against 132 s before. A largest step of 20 ps brought it to 77 s, and 50 ps to 69 s of ngspice CPU in the profile of ``doc/budget.rst``, in a run beside other work.
+The options live in ``characterise/options.tcl`` and the Liberty's ``comment`` states them: ``.option method=gear reltol=1e-4 trtol=0.05`` and a largest step of 20 ps, or 50 ps for the latch's arc points. The tight truncation-error bound sets the step on every edge, and the largest step mostly holds it on the long flat parts of a window. A first version bounded the largest step by the load instead (300 ps per pF of load per drive, from 1 ps to 20 ps, at the default ``trtol``). Once the energy windows of a series stack grew to about 65 ns, that rule cost 65,000 steps a point at the smallest loads, and an hcg_maj3_1 job at tt took 500 s against 132 s before, and 77 s at 20 ps.
 
-``studies/largest_step`` runs 90 table points at largest steps of 1, 20, 50 and 100 ps: three slews (10 ps, 122 ps and 1.5 ns) by three loads (0.5 fF, 9.5 fF and 181 fF, times the drive) of hcg_inv_1's arc, hcg_maj3_1's first two arcs and the latch's D and GATE arcs, at tt and at ff, -40 C. In its run of 2026-12-21 every delay at 50 ps lies within 0.56 % of the 1 ps run and every slew within 0.73 % (0.36 % and 0.68 % at 20 ps), every energy above 10 fJ within 0.74 %, and no energy moves by more than 0.79 fJ (on a latch GATE energy of 235 fJ). At 100 ps hcg_maj3_1's rising energy at ff, 1.5 ns and 181 fF moves by 3.4 %. An earlier grid of 54 points of hcg_inv_1 and hcg_maj3_1 at 20 ps found the largest gap, hcg_inv_1's 8.1 ps falling slew at ff, 10 ps and 0.5 fF, to be the 1 ps run's own error: a run at 0.1 ps gives 8.04 ps, the options of that day 8.06 ps and the 1 ps run 8.16 ps. ``tests/tcl/characterise.test`` holds one table point of each cell family within 1 % of a 1 ps run (finding R11).
+``studies/largest_step`` runs 90 table points at largest steps of 1, 20, 50 and 100 ps: three slews (10 ps, 122 ps and 1.5 ns) by three loads (0.5 fF, 9.5 fF and 181 fF, times the drive) of hcg_inv_1's arc, hcg_maj3_1's first two arcs and the latch's D and GATE arcs, at tt and at ff, -40 C. In its run of 2026-12-21 every delay and slew at 20 ps lies within 0.36 % and 0.68 % of the 1 ps run, and at 50 ps within 0.56 % and 0.73 %. Energies are the weak point of the larger step. At 50 ps hcg_maj3_1's rising energy at 0.65 ns and 67.9 fF, a load that the study did not sample, lies 1.45 % below the 1 ps run (finding R46), so the combinational cells keep 20 ps. The latch's arcs, whose windows are held open 64 to 86 ns by the stacks' middle nodes and whose energies are 100 to 300 fJ, take 50 ps, which halves their cost: on the study's points they stay within 0.56 % of the 1 ps run, and the reviewer's whole tables at tt within 0.56 % of 20 ps. An earlier grid of 54 points of hcg_inv_1 and hcg_maj3_1 at 20 ps found its largest gap, hcg_inv_1's 8.1 ps falling slew at ff, 10 ps and 0.5 fF, to be the 1 ps run's own error: a run at 0.1 ps gives 8.04 ps, the options of that day 8.06 ps and the 1 ps run 8.16 ps. ``tests/tcl/characterise.test`` holds one table point of each combinational family within 1 % of a 1 ps run in delay and slew (finding R11), and hcg_maj3_1's energies at 0.65 ns and 67.9 fF within 1 %.
 
 Checks of our own
 -----------------
@@ -214,7 +214,7 @@ Over all tables the median magnitude is 9.2 % for inv_1 and 6.5 % for maj3_1, an
 Results
 -------
 
-The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs, from the characterisation of 2026-12-20 on commit 81b3b92. The 50 ps largest step of 2026-12-21 moved each of the combinational cells' figures by at most one in its last digit, and the datasheets hold the present ones. CI characterises every cell again, and sign-off's rebuilt check holds the committed views equal to the rebuilt ones.
+The datasheets (``views/datasheets/``) set each cell beside its kit counterpart at one point: an input slew of 0.023 ns and a load of four hcg_inv_1 inputs. The figures below are theirs, from the characterisation of 2026-12-20 on commit 81b3b92. The characteriser of 2026-12-21 (0.01 ps grid, windows from 1.1 times the neighbours' needs) moves them by at most one in their last digit, and the datasheets hold the present ones. CI characterises every cell again, and sign-off's rebuilt check holds the committed views equal to the rebuilt ones.
 
 .. list-table::
    :header-rows: 1

@@ -235,7 +235,7 @@ The review of the first characterised cells (a clean clone at 7cb0ecf) found two
 The characterisation's budget
 -----------------------------
 
-The characterise stage took 1328 s of wall time and 6806 s of CPU in CI at 7cb0ecf, against 35 CPU minutes in the plan, and the five latch jobs set the wall time. The review of that stage found R18 and R19 and changed the plan's search. When the search was rebuilt, one reviewer with only the issue's text and the plan looked for faults in it by worked cases on the extracted latch.
+The characterise stage took 1328 s of wall time and 6806 s of CPU in CI at 7cb0ecf, against 35 CPU minutes in the plan, and the five latch jobs set the wall time. The review of that stage found R18 and R19 and changed the plan's search. When the search was rebuilt, one reviewer with only the issue's text and the plan looked for faults in it by worked cases on the extracted latch, in frozen copies of 1f315d5 and 2508d12, and found R45 to R48. They found no fault in the shared search itself: at tt, ss and ff, both D edges and every grid point, a sweep of 11,923 trials shows one write boundary and one setup boundary, no written trial crossing twice and no trial that kept its value moving Q by more than 1.64 % of VDD, and the committed search, replayed on those trials, returns a passing end within 0.5 ps of each boundary. Their scripts are not part of the project.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,26 @@ The characterise stage took 1328 s of wall time and 6806 s of CPU in CI at 7cb0e
      - high
      - fewer trials and shorter ones: setup and hold of one D edge share their trials, the write boundary is bracketed from a guess off the grid, setup is placed by Q's arrival against ln(boundary - u) and closed by regula falsi, every boundary is still a passing and a failing trial 0.5 ps apart, and each trial starts 0.1 ns before its first ramp; the latch's job runs as three processes a corner
      - the characterise stage's wall and CPU time in ``.ci/run``, ``make profile-characterise`` and ``doc/budget.rst``; ``tests/tcl/constraints.test``: the shared search on a model latch, from guesses on either side, at the limits and with a garbled outcome, and the merge of a job's parts
+   * - R45
+     - all 35 jobs of 2508d12 at five corners, three at a time, each under ``/usr/bin/time`` (the reviewer's run of 2026-12-21 beside other work): 2769 s of CPU (46.2 minutes) against 2400 s, of which the latch 1673 s (its arcs 795 s) and the combinational cells 1096 s; replayed on 8 slots in the Makefile's order, 380 s of wall time against 360 s, and the lower bound of total over eight is already 355 s
+     - high
+     - not fixed: both figures stay rows of ``signoff/pending``; arc points are about two thirds of the CPU, so the next cut must come from them, measured by the edge against the flat tail of each window
+     - the characterise stage's GNU time line in ``.ci/run`` and ``doc/budget.rst``; the rows tests:ci:characterise_cpu and tests:ci:characterise_wall (a stage that fails CI over budget, which the reviewer proposed, is not added while those rows are open)
+   * - R46
+     - hcg_maj3_1's arc 0 at 0.65 ns and 67.9 fF (the sixth slew and load), whose points ``studies/largest_step`` did not sample: the rising energy is 7.450 fJ at a 1 ps step, 7.437 fJ at 20 ps and 7.342 fJ at 50 ps (-1.45 %) at tt, and 8.424 against 8.558 fJ (-1.57 %) at ff; at 50 ps the whole 67.9 fF column of both arcs lies 1.0 to 1.3 % low, against the plan's 1 % of a 1 ps run
+     - medium
+     - the combinational cells keep the 20 ps largest step; only the latch's arc points take 50 ps, where the reviewer's whole tables at tt lie within 0.56 % of 20 ps
+     - ``tests/tcl/characterise.test`` (options-energy-hcg_maj3_1): that point's energies within 1 % of a 1 ps run
+   * - R47
+     - the unconstrained D to Q delay computed at the trials' 2 ps step instead of 1 ps came out 0.003 to 0.074 ps longer (18 references at three corners); at ff with D rising, GATE at 1.5 ns and D at 10 ps the setup of 643.64 ps then passes its arrival test only with the longer reference (d/ref 1.10000 against 1.10027 with the 1 ps one), and those setups sit 0.59 to 0.66 ps below the old table
+     - low
+     - the six references of a corner are computed at 1 ps again
+     - ``tests/tcl/constraints.test`` (reference-step): the reference at tt is the same with a trial step of 2 ps and of 1 ps
+   * - R48
+     - with both slews at 1.5 ns, tt, D rising and u = -4.65 ns, ngspice stops at 6.625 ns, the end of GATE's ramp ("timestep too small", node vgate#branch); 9 of about 4700 coarse trials and 4 of 108 bisections at 1 ps met it, and each recovered at 0.9 times the step, but every retry restarts the session and loads the models again (about 7.5 s)
+     - low
+     - not built: each ramp's end time on the grid as a parameter of its own, rather than the sum of start and ramp, and the profile counting restarts
+     - open in the row project:review:design_review of ``signoff/pending``
 
 The latch's D input stage
 -------------------------
@@ -410,7 +430,7 @@ The generator and the characteriser as built met eleven more faults, each fixed 
      - the window grows point by point (its first length from what the neighbouring points needed, then doubled until it closes) up to 400 ns, past which the point fails with a message
      - ``tests/tcl/characterise.test``: the window verdict at its guard and its limit, and hcg_maj3_1's energies against windows four times as long
    * - those windows at a largest step of 1 ps, which the smallest loads had needed to hold delay and slew within 1 % of a 1 ps run, cost about 65,000 steps a point, and an hcg_maj3_1 job at tt took 500 s against 132 s
-     - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s. The characterisation's budget later raised the largest step to 50 ps on the 90 points of ``studies/largest_step``
+     - ``.option trtol=0.05`` with a largest step of 20 ps at every load; on a grid of 54 points of hcg_inv_1 and hcg_maj3_1 at tt and ff every delay and slew lies within 1.24 % of a 1 ps run, whose own error makes the largest gap (``doc/characterisation.rst``), and the job takes 77 s. The characterisation's budget later gave the latch's arc points a largest step of 50 ps (``studies/largest_step``, finding R46)
      - ``tests/tcl/characterise.test``: one table point of hcg_inv_1, hcg_buf_8 and hcg_maj3_1 within 1 % of a 1 ps run (finding R11)
    * - the latch with a D input stage of two inverters on D (36 transistors) measured 3.64 fF on D in the tt Liberty of its extracted layout, over the 3 fF limit of the latch's issue
      - D drives one inverter, and an inverter that no write gate loads (dc) feeds the db driver (38 transistors, finding R33)

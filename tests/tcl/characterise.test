@@ -198,8 +198,9 @@ proc rests {sessionName description arc vdd} {
     return [char::arc_rests [char::operating_points session $description $vdd] $description $arc]
 }
 
-# one table point of each family against a 1 ps step
-proc family_point {cell step} {
+# one table point of each family against a 1 ps step, by default at the
+# fourth slew and the fifth load
+proc family_point {cell step {slew_index 3} {load_index 4}} {
     set description [char::describe $cell]
     set corner [char::corners::find tt_025C_1v80]
     set deck [file join $::scratch $cell.sp]
@@ -209,8 +210,8 @@ proc family_point {cell step} {
     if {$step ne ""} {
         set char::options::largest_step_ps $step
     }
-    set slew [lindex $char::options::slews 3]
-    set load [expr {[lindex $char::options::loads 4] * [dict get $description drive]}]
+    set slew [lindex $char::options::slews $slew_index]
+    set load [expr {[lindex $char::options::loads $load_index] * [dict get $description drive]}]
     set arc [lindex [dict get $description arcs] 0]
     set result [char::point session $description $arc 1.8 [rests session $description $arc 1.8] $slew $load]
     set char::options::largest_step_ps $saved
@@ -233,6 +234,18 @@ foreach cell {hcg_inv_1 hcg_buf_8 hcg_maj3_1} {
         expr {$worst < 0.01}
     } -result 1
 }
+
+# the point where a 50 ps largest step moved hcg_maj3_1's rising energy
+# by 1.5 % (finding R46): 0.65 ns and 67.9 fF at tt
+test options-energy-hcg_maj3_1 "hcg_maj3_1's energies at 0.65 ns and 67.9 fF lie within 1 % of a 1 ps step" -body {
+    set ours [family_point hcg_maj3_1 "" 5 5]
+    set fine [family_point hcg_maj3_1 1 5 5]
+    lmap direction {rise fall} {
+        set a [dict get $ours $direction energy]
+        set b [dict get $fine $direction energy]
+        expr {abs($a - $b) / abs($b) < 0.01 ? "within" : "[format %.2f [expr {100 * ($a - $b) / abs($b)}]] %"}
+    }
+} -result {within within}
 
 # The arcs check's point at ff, -40 C (hcg_inv_1's rise at 10 ps and 181.3
 # fF), where the kit's start-up moves the delay by about 6 %: a session run

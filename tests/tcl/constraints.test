@@ -256,7 +256,7 @@ proc latch_boundaries {step} {
         char::session::close_session $session
         set char::latch::trial_step_ps $saved
     }
-    return [list $setup $hold $pulse]
+    return [list $setup $hold $pulse $reference]
 }
 
 set ::coarse [latch_boundaries $char::latch::trial_step_ps]
@@ -267,6 +267,10 @@ foreach kind {setup hold pulse} index {0 1 2} {
         expr {$difference <= 1.0 ? "within" : "[format %.3f $difference] ps apart"}
     } -result within
 }
+
+test reference-step "the unconstrained delay does not follow the trial step (finding R47)" -body {
+    expr {[lindex $::coarse 3] == [lindex $::fine 3]}
+} -result 1
 
 file delete -force $::scratch
 cleanupTests

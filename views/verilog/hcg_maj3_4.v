@@ -24,7 +24,7 @@ module hcg_maj3_4 (
     specify
         (A => X) = (0.1879, 0.4647);
         (B => X) = (0.1906, 0.4656);
-        (C => X) = (0.1796, 0.4315);
+        (C => X) = (0.1796, 0.4314);
     endspecify
 endmodule
 `endcelldefine

@@ -14,4 +14,6 @@ Run of 2026-12-21 on the netlists of the committed cells, three points at a time
 | 50 ps | 0.56 % | 0.73 % | 0.79 fJ (of 235 fJ) | 0.74 % |
 | 100 ps | 0.47 % | 0.66 % | 2.0 fJ (of 124 fJ) | 3.4 % |
 
-Both largest absolute energy differences at 20 and 50 ps are on the latch's GATE arc, whose energies are 100 to 300 fJ. Below 10 fJ the relative differences grow on small figures (hcg_inv_1's falling output at ff, 1.5 ns and 181 fF, whose energy is -0.97 fJ, moves by 0.026 fJ at 50 ps). At 50 ps every delay and slew stays within 1 % of the 1 ps run, as at 20 ps, and every energy above 10 fJ within 1 %; at 100 ps hcg_maj3_1's rising energy at ff, 1.5 ns and 181 fF moves by 3.4 %. The characteriser therefore takes 50 ps, which cuts an hcg_maj3_1 job at tt from 98 s of ngspice CPU to 69 s in the profiles of `doc/budget.rst`.
+Both largest absolute energy differences at 20 and 50 ps are on the latch's GATE arc, whose energies are 100 to 300 fJ. Below 10 fJ the relative differences grow on small figures (hcg_inv_1's falling output at ff, 1.5 ns and 181 fF, whose energy is -0.97 fJ, moves by 0.026 fJ at 50 ps). At 50 ps every delay and slew of these points stays within 1 % of the 1 ps run, as at 20 ps.
+
+The points miss the loads between the middle and the largest. There, at 0.65 ns and 67.9 fF, hcg_maj3_1's rising energy at 50 ps lies 1.45 % below the 1 ps run at tt and 1.57 % at ff (7.342 against 7.450 fJ at tt, 7.437 fJ at 20 ps), and the whole 67.9 fF column of its two arcs lies 1.0 to 1.3 % low (a reviewer's runs of 2026-12-21, finding R46 of the design review). So the combinational cells keep 20 ps. The latch's arc points take 50 ps: on this study's points they stay within 0.56 % of the 1 ps run in delay and slew and 0.45 % in energy, and the reviewer's whole D and GATE tables at tt at 50 ps lie within 0.56 % of those at 20 ps.

@@ -15,7 +15,7 @@ Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 
 
 | Corner | Cell | Pin | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) | Input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | hcg_buf_8 | A | 57.7 | 74.4 | 34.1 | 27.5 | 113.20 | 7.75 |
+| tt_025C_1v80 | hcg_buf_8 | A | 57.7 | 74.4 | 34.1 | 27.5 | 113.20 | 7.74 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | A | 80.4 | 107.1 | 31.9 | 25.4 | 105.15 | 7.01 |
 | ss_100C_1v60 | hcg_buf_8 | A | 81.9 | 102.5 | 47.1 | 39.3 | 91.54 | 7.61 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | A | 139.3 | 188.0 | 52.3 | 42.6 | 87.46 | 6.86 |

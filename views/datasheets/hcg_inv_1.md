@@ -15,7 +15,7 @@ Figures at an input slew of 0.0230506 ns and a load of 10.32 fF (four hcg_inv_1 
 
 | Corner | Cell | Pin | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) | Input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | hcg_inv_1 | A | 77.7 | 48.9 | 143.9 | 71.2 | 7.04 | 2.58 |
+| tt_025C_1v80 | hcg_inv_1 | A | 77.7 | 48.9 | 143.8 | 71.2 | 7.04 | 2.58 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A | 82.8 | 52.8 | 94.2 | 51.4 | 6.27 | 2.30 |
 | ss_100C_1v60 | hcg_inv_1 | A | 98.9 | 72.4 | 185.7 | 111.9 | 5.93 | 2.54 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A | 121.4 | 93.5 | 143.3 | 99.3 | 5.55 | 2.24 |

@@ -351,12 +351,18 @@ proc char::latch::edge_search {label value test guess width limit target {setup_
             set settled [expr {$estimate ne "" && abs($root - $estimate) < $resolution / 4.0}]
             set estimate $root
             if {$settled && $failing - $passing > 2 * $resolution} {
+                # a root outside the bracket places neither, and the step
+                # below is taken instead
+                set placed 0
                 foreach next [list [expr {$root - $resolution / 2.0}] [expr {$root + $resolution / 2.0}]] {
-                    if {$next > $passing && $next < $failing && ![dict exists $trials $next]} {
+                    if {$next > $passing && $next < $failing} {
                         dict set trials $next [checked $label [uplevel 1 [list {*}$test $next]]]
+                        incr placed
                     }
                 }
-                continue
+                if {$placed} {
+                    continue
+                }
             }
             set margin [expr {min($resolution / 2.0, ($failing - $passing) / 4.0)}]
             set next [expr {min($failing - $margin, max($passing + $margin, $root))}]

@@ -92,7 +92,7 @@ The search at each grid point runs in two steps:
 1. The write boundary is bracketed around a guess from the grid points found before it and halved to 0.5 ps. Where both neighbours are known the guess adds the row's step to the point before it (within about 1 ps at tt), and the first bracket is 2 ps wide on each side; from two points in a line it is 32 ps and from one point 64 ps. The first point of a table starts 64 ps on each side of D leading GATE's fall by half the unconstrained delay (0.55 of it on the latch at tt with D rising). A bracket whose ends agree doubles outward.
 2. Setup starts from its own guess, 0.5 ps beyond it, or from Q's arrival on the line above, and then narrows by regula falsi on d against ln(boundary - u), an end kept twice in a row weighing half (Illinois). Once two estimates agree within 0.125 ps, two trials 0.5 ps apart straddle the last one.
 
-Each boundary is still a pair of trials, one passing and one failing, at most 0.5 ps apart, decided by the stored value and the arrival as before; the model only chooses where to try. As an example, hcg_dlxtp_1 at tt with D rising and both slews at 0.5 ns needed nine trials for both constraints (run of 2026-12-21): five for the write boundary from the guess -474.2 ps (hold -473.7 ps) and four for setup (489.8 ps). The earlier job bisected each of them apart, 11 trials from a bracket 0.1 ns on each side of the last value found, and took 529 setup and hold trials a corner at tt where the shared search takes about 215.
+Each boundary is still a pair of trials, one passing and one failing, at most 0.5 ps apart, decided by the stored value and the arrival as before; the model only chooses where to try. As an example, hcg_dlxtp_1 at tt with D rising and both slews at 0.5 ns needed nine trials for both constraints (run of 2026-12-21): five for the write boundary from the guess -474.2 ps (hold -473.7 ps) and four for setup (489.8 ps). The earlier job bisected each of them apart, 11 trials from a bracket 0.1 ns on each side of the last value found, and took 529 setup and hold trials a corner at tt where the shared search takes 204 (the profiles of ``doc/budget.rst``).
 
 Each trial starts its earlier ramp 0.1 ns into the run, so the run is no longer than the offset needs, and edge and measure times are written to 0.01 ps (finding R18). A trial's largest step stays at 2 ps (finding R19), and ``tests/tcl/constraints.test`` finds setup, hold and the least pulse of D rising at 10 ps slews at tt with that step and with a 1 ps step, which must agree within 1 ps. The least GATE pulse keeps its bisection, from a bracket 0.25 ns above the ramp before the whole 1 ns reach.
 

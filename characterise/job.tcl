@@ -205,17 +205,21 @@ proc char::window_verdict {values windows starts settles label} {
 # the transient's parameters, stop, windows {from to from to}, the input's
 # charge windows, and the ends of the two input ramps (starts), all in ns.
 # measures takes the windows and the input windows and returns the run's
-# measure commands, and check, if given, is handed each run's values.
+# measure commands, and check, if given, is handed each run's values. step
+# is the largest step in ps, the options' own by default.
 # Returns the values, the windows and the settle time that each window
 # needed after its input ramp.
-proc char::settled_run {sessionName label layout measures output vdd rests rails settles {check ""}} {
+proc char::settled_run {sessionName label layout measures output vdd rests rails settles {check ""} {step ""}} {
     upvar 1 $sessionName session
+    if {$step eq ""} {
+        set step $options::largest_step_ps
+    }
     while {1} {
         set shape [{*}$layout {*}$settles]
         set windows [lmap time [dict get $shape windows] {options::grid $time}]
         set inputs [lmap time [dict get $shape inputs] {options::grid $time}]
         set commands [concat [{*}$measures $windows $inputs] [window_checks $output $vdd $windows $rests $rails]]
-        set values [transient session $label [dict get $shape parameters] [dict get $shape stop] $commands $options::largest_step_ps]
+        set values [transient session $label [dict get $shape parameters] [dict get $shape stop] $commands $step]
         if {$check ne ""} {
             {*}$check $values
         }
@@ -230,11 +234,11 @@ proc char::settled_run {sessionName label layout measures output vdd rests rails
 # Both output edges of one point, each in a window of settled_run. Returns
 # the figures of edge_figures, with the lengths of the two windows and the
 # settle time that each needed after its input ramp.
-proc char::settled_edges {sessionName label layout pin output vdd load first triggers rests settles} {
+proc char::settled_edges {sessionName label layout pin output vdd load first triggers rests settles {step ""}} {
     upvar 1 $sessionName session
     set rails [list [expr {$first eq "rise" ? $vdd : 0}] [expr {$first eq "rise" ? 0 : $vdd}]]
     lassign [settled_run session $label $layout [list edge_measures $pin $output $vdd $first {*}$triggers] \
-        $output $vdd $rests $rails $settles] values windows needs
+        $output $vdd $rests $rails $settles "" $step] values windows needs
     set figures [edge_figures $values $vdd $load $first $windows $rests $label]
     lassign $windows from_1 to_1 from_2 to_2
     dict set figures windows [list [expr {$to_1 - $from_1}] [expr {$to_2 - $from_2}]]

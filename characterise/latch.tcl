@@ -529,7 +529,7 @@ proc char::latch::edge_pair {sessionName description vdd pin rests triggers slew
     set label "[dict get $description cell] $pin at slew $slew ns and load $load pF"
     lassign $rests low high
     return [char::settled_edges session $label [list char::latch::pair_shape $description $vdd $slew $load $layout] \
-        $pin Q $vdd $load rise $triggers [list $high $low] [char::settle_guess $load 1 $needed]]
+        $pin Q $vdd $load rise $triggers [list $high $low] [char::settle_guess $load 1 $needed] $char::options::latch_step_ps]
 }
 
 # One layout as settled_edges takes it: the sequence of the inputs turned
@@ -595,7 +595,7 @@ proc char::latch::opaque_point {sessionName description vdd operating stored sle
     set rail [expr {$stored * $vdd}]
     set layout [list char::latch::pair_shape $description $vdd $slew $load [list char::latch::opaque_layout [char::options::ramp $slew] $stored]]
     lassign [char::settled_run session $label $layout char::latch::opaque_measures Q $vdd $rests [list $rail $rail] \
-        [char::settle_guess $load 1 $needed] [list char::latch::holds $label $vdd $stored]] values windows needs
+        [char::settle_guess $load 1 $needed] [list char::latch::holds $label $vdd $stored] $char::options::latch_step_ps] values windows needs
     set figures [dict create]
     foreach edge {1 2} direction {rise fall} {from to} $windows rest $rests {
         if {![dict exists $values supply_$edge]} {
@@ -803,8 +803,6 @@ proc char::latch::job {cell corner_name netlist result_path {names ""}} {
     file mkdir $folder
     set deck [file join $folder [file rootname [file tail $result_path]].sp]
     write_deck $deck $description $corner $netlist $storage
-    # the latch's own largest step for its arc points, in this process
-    set char::options::largest_step_ps $char::options::latch_step_ps
     set session [char::session::start $deck]
     set entries {}
     foreach name $names {

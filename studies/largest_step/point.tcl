@@ -13,6 +13,7 @@ set corner [char::corners::find $corner_name]
 set vdd [dict get $corner vdd]
 set slew [lindex $char::options::slews $slew_index]
 set char::options::largest_step_ps $step
+set char::options::latch_step_ps $step
 file mkdir $folder
 set deck [file join $folder deck.sp]
 set netlist [file join $root build extracted $cell.spice]
